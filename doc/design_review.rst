@@ -1,0 +1,199 @@
+=======================================
+Design review findings and their status
+=======================================
+
+1 Scope
+=======
+
+The plan of domgm went through two reviews before design work began. The
+first had fifteen findings in three classes: ordinary operation (O), limits,
+errors and mode changes (L), and budgets (B). The second added three cases
+(R1 to R3). Each row below gives the failing case in short, its severity, the
+fix taken, and the test or run that must cover it. The last column says
+whether that test exists in the repository now. A finding whose part is not
+built yet keeps its rule here and its item in signoff/pending.
+
+2 First review
+==============
+
+The table below lists the findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 30 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - O1
+     - high
+     - An NMOS pair at VCM 0.6 V leaves its tail 0.14 to 0.21 V at ss -40 C,
+       short of the 0.265 V it needs.
+     - PMOS input pair at VCM 0.4 V; every device kept at VDS of at least
+       Vdsat + 50 mV at every corner; slew measured in inverting unity gain.
+     - Tail headroom printed by ``python3 -m domgm.handcalc`` at every
+       corner; signoff rows at ss_cold; a sizing test of the headroom rule.
+     - partly (no sizing tool yet)
+   * - O2
+     - high
+     - The edge GBW rule treated an imaginary loop gain as real and asked 4.2
+       times the GBW needed.
+     - Complex loop gain of the slice's own network, solved numerically.
+     - T = 8.2 and 1.97 at -90 degrees give 0.064 and 1.0 dB; an ngspice .ac
+       of the TIA network with an ideal single-pole amplifier.
+     - no (domgm.tia not written)
+   * - O3
+     - high
+     - A0 benched into 5 kohm, while the TIA loads the op-amp with about
+       1 kohm; 54.7 dB on the bench gives 43.8 dB in the TIA.
+     - The derived A0 uses the real TIA load; the tia bench prints the
+       transimpedance error at DC and at the channel edge at every corner.
+     - benches/tia.sp in signoff (rows tia_error_dc and tia_error_edge); a
+       unit check of domgm.tia against it.
+     - bench yes, unit check no
+   * - O4
+     - medium
+     - The slice's switches have almost no drive with their source at 0.6 V.
+     - VCM 0.4 V; switches sized from a switch table at VGS = 1.2 V - VCM and
+       VSB = VCM per corner.
+     - One switch's r_on against .op within 5 %; the slice bench at tt.
+     - no (slice not built)
+   * - O5
+     - low
+     - A shield rule that asks VSS above and below every Cc segment cannot
+       pass on a MIM capacitor.
+     - Rule written per layer with a 2 um via zone, and a VSS Metal4 plate
+       under the bottom plate.
+     - check_layout.py on the GDS, one case passing, one with a shield piece
+       removed failing.
+     - no (checker not written)
+   * - L1
+     - high
+     - C_BB,max computed at 1 MHz for a 4 MHz channel makes the derived GBW
+       480 to 660 MHz.
+     - C_BB,max takes the bandwidth as an argument; the flow uses the
+       channel's.
+     - Cases for zif 1, 2, 4 MHz and lif 1, 2 MHz against hand calculations.
+     - no (domgm.mixer not written)
+   * - L2
+     - high
+     - A failed sizing rule stopped the flow, so the planted table fault
+       crashed instead of being caught.
+     - The sizing always writes sizing.json with predictions and broken
+       rules, renders, and only then exits non-zero.
+     - The pmos_table_for_nmos fault; a pytest on the patched sizing.
+     - no (sizing tool not written)
+   * - L3
+     - medium
+     - Allowed spec values gave a negative R_series, a harmonic shunt below
+       the match, and an M the slice does not draw.
+     - The refused combinations of the spec loader; M from 3.
+     - A case just past each edge stops with the keys named, one just inside
+       passes.
+     - no (domgm.spec not written)
+   * - L4
+     - medium
+     - Tool failures read as passes: xschem exits 0 on a missing symbol,
+       ngspice on an unknown op-var; PSP's cgd and cdd lack overlap and
+       junction parts; a wrapped phase reads about 340 degrees.
+     - The netlist step fails on "IS MISSING" and a device-count mismatch;
+       ngspice runs fail on an "Error" line; capacitances include overlap
+       and junction parts; pm_deg from the unwrapped phase.
+     - A schematic with a misnamed symbol must fail (tests/test_netlist.py);
+       three-pole models at -20 and +60 degrees (tests/test_benches.py); a
+       sweep with a bad op-var must fail.
+     - netlist and pm_deg yes, op-var no (tables not built)
+   * - L5
+     - low
+     - The offset sigma was planned at tt only.
+     - offset_sigma runs 40 samples at all five corners.
+     - signoff's report lists offset_sigma at every corner.
+     - yes
+   * - B1
+     - high
+     - DC gain, UGB and phase margin could not all pass with an NMOS pair
+       under the sizing rules.
+     - Deterministic grid search over gm/ID, L, I6, Cc and Rz scored at all
+       five corners; PMOS input pair with a long NMOS load.
+     - Predictions of A0, UGB and PM against ngspice at every corner, then
+       signoff's rows.
+     - partly (hand calculation against the benches in
+       doc/miller_ota_sizing.md; no sizing tool yet)
+   * - B2
+     - high
+     - A 1.12 um bias diode mirrored 50:1 gave 820 uA of supply current at
+       ss -40 C.
+     - Every device built from 5 um unit fingers, ratios by finger count.
+     - A table point at the bias diode's size against .op within 1 %;
+       supply_current at ss_cold.
+     - supply_current yes, table point no
+   * - B3
+     - high
+     - A 1 Gohm DC loop is broken by the PSP gate current of a large pair at
+       ff 85 C.
+     - DC loop through 1 GH and 1 F; the ac bench prints dc_error_mv.
+     - dc_error_mv at every corner in signoff.
+     - yes
+   * - B4
+     - medium
+     - The noise formula used the NMOS thermal factor for the PMOS load.
+     - Each device's own sid and sfl at its operating point.
+     - The 1.5-times prediction check and the results table's error.
+     - no (hand calculation uses sid and sfl, no check yet)
+   * - B5
+     - medium
+     - Tail headroom failed at ss -40 C; same cause as O1.
+     - As O1.
+     - As O1.
+     - as O1
+
+3 Second review
+===============
+
+The three cases below came from a second reading of the plan. Nothing was
+simulated for them by the reviewers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 30 8
+
+   * - Id
+     - Status
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - R1
+     - fixed
+     - The TIA error 20 log10 abs(T/(1 + T)) is negative whenever gain is
+       lost, so the max-only rows tia_error_dc and tia_error_edge passed any
+       loss (a DC loop gain of 10 prints -0.83 dB).
+     - benches/tia.sp prints the absolute value of the error in dB, taken
+       against the same network around an ideal amplifier.
+     - tests/test_benches.py: a behavioural amplifier with a known 3 dB loss
+       at the edge and one with 0.83 dB at DC must read above their limits.
+     - yes
+   * - R2
+     - not built yet
+     - In lif mode with a 2 MHz channel and if_mhz 1.5, C_BB defaults to
+       C_BB,max(2 MHz) = 1.59 nF, whose pole at 1 MHz from the LO costs 8.6 dB
+       at the far channel edge (2.5 MHz). This follows from the single-pole
+       form of the baseband impedance with R = M R_eq = 100 ohm.
+     - Rule for domgm.spec: the default C_BB is C_BB,max at twice f_edge
+       (5 MHz here, 637 pF), where f_edge is BW/2 for zif and if_mhz + BW/2
+       for lif.
+     - A lif case in the equation tests.
+     - no (item domgm:opamp_spec in signoff/pending)
+   * - R3
+     - not built yet
+     - The slice's transimpedance row does not say which output it reads;
+       one TIA output and the difference of opposite paths differ by 6 dB
+       around the 50 dBohm limit.
+     - Rule for tia_slice: the baseband output is the difference between the
+       0 and 180 degree TIA outputs, in the bench, the prediction and the
+       datasheet alike; the limit stays 50 dBohm.
+     - The slice bench's zt_dbohm.
+     - no (item tia_slice:spec:transimpedance in signoff/pending)

@@ -1,0 +1,56 @@
+# domgm
+
+domgm designs the baseband op-amps of a sub-GHz mixer-first receiver
+(IEEE 802.11ah, 863 to 930 MHz LO, 1, 2 and 4 MHz channels) on the IHP SG13G2
+process. The receiver follows the thesis "Design and Implementation of a Low
+Power Mixer-first Receiver for IEEE 802.11ah Standard" (M. Jayavel, TU Delft,
+2020), moved from 40 nm to SG13G2 with its 1.2 V core devices (sg13_lv_nmos,
+sg13_lv_pmos), rppd resistors and cap_cmim capacitors.
+
+The first block is `miller_ota`, a two-stage Miller op-amp with a PMOS input
+pair, an NMOS mirror load, an NMOS common-source output stage and Rz-Cc
+compensation. Its sizes are kept in design/miller_ota/sizing.json, from which
+the schematic and the Magic layout are drawn. The specification it is signed
+off against is signoff/miller_ota.limits.toml.
+
+## 1 Commands
+
+The two commands below are run from the repository root.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the schematic, draws the layout and runs `signoff run signoff/miller_ota.toml` |
+| `make test` | runs the pytest suite, then the same build and sign-off, and prints signoff/pending |
+
+Other targets are `make netlist`, `make layout`, `make schematic` and
+`python3 -m domgm.handcalc`, which repeats the hand calculation of
+doc/miller_ota_sizing.md.
+
+## 2 Tools
+
+The project needs the tools below on the PATH. They come with the machine
+image; .ci/run installs the Python packages.
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with the kit's OSDI models | device points, benches |
+| xschem | schematic and netlist |
+| Magic, KLayout | layout, GDS fix-up |
+| `signoff` | DRC, LVS, extraction and the specification over corners and mismatch |
+| Python 3.11 with numpy, PyYAML, jinja2, pytest | domgm and its tests |
+
+`signoff` is the project's sign-off. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in signoff/pending, which CI prints at the end of every run.
+
+## 3 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| domgm/ | the Python package |
+| design/miller_ota/ | sizing.json, the generated schematic and symbol |
+| benches/ | ngspice testbenches run by `signoff` |
+| layout/ | Magic generator and KLayout fix-up |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | sizing notes and review tables |
+| tests/ | pytest; cases/ own inputs, fixtures/ files from elsewhere, faults/ planted bugs |

@@ -83,18 +83,24 @@ def run_sweep(device, corner, bias, workdir):
     Path(workdir, "sweep.log").write_text(log)
     if result.returncode != 0 or any(line.lower().startswith("error") for line in log.splitlines()):
         raise CalcError(f"ngspice failed on {device['name']} at {corner[0]}, see {workdir}/sweep.log")
+    return parse_sweep(Path(workdir, "sweep.txt").read_text(), f"{device['name']} at {corner[0]}")
+
+
+def parse_sweep(text, label):
     rows = []
-    lines = Path(workdir, "sweep.txt").read_text().split("\n")
-    for line in lines[1:]:
+    for line in text.split("\n")[1:]:
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != len(QUANTITIES) + 1:
-            raise CalcError(f"unparsed sweep line for {device['name']}: {line!r}")
-        values = [abs(float(x)) for x in fields]
+        try:
+            if len(fields) != len(QUANTITIES) + 1:
+                raise ValueError
+            values = [abs(float(x)) for x in fields]
+        except ValueError:
+            raise CalcError(f"unparsed sweep line for {label}: {line!r}") from None
         rows.append(dict(zip(["vgs"] + QUANTITIES, values)))
     if len(rows) < 100:
-        raise CalcError(f"short sweep for {device['name']} at {corner[0]}")
+        raise CalcError(f"short sweep for {label}")
     return rows
 
 
@@ -218,26 +224,42 @@ def operating_table(points):
 
 
 # ---- command ---------------------------------------------------------------
-def calculate(sizing_path, workroot, jobs):
-    sizing = json.loads(Path(sizing_path).read_text())
+def load_sizing(path):
+    try:
+        sizing = json.loads(Path(path).read_text())
+        names = {d["name"] for d in sizing["devices"]}
+        sizing["rz"]["l_um"], sizing["cc"]["w_um"], sizing["finger_width_um"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CalcError(f"cannot read the sizing {path}: {error}") from error
+    missing = {"M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8"} - names
+    if missing:
+        raise CalcError(f"the sizing {path} lacks {', '.join(sorted(missing))}")
+    return sizing
+
+
+def calculate(sizing_path, workroot, jobs, corners=CORNERS):
+    sizing = load_sizing(sizing_path)
 
     def one(corner):
         points, tail, output = device_points(sizing, corner, workroot)
         return figures(sizing, corner, points, tail, output), operating_table(points)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(one, CORNERS))
+        return list(pool.map(one, corners))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m domgm.handcalc")
     parser.add_argument("sizing", nargs="?", default="design/miller_ota/sizing.json")
     parser.add_argument("--jobs", type=int, default=min(5, os.cpu_count() or 1))
+    parser.add_argument("--corner", action="append", choices=[c[0] for c in CORNERS],
+                        help="one corner; repeat for more (default: all five)")
     parser.add_argument("--json", help="write the results here")
     args = parser.parse_args(argv)
+    corners = [c for c in CORNERS if not args.corner or c[0] in args.corner]
     workroot = tempfile.mkdtemp(prefix="handcalc_")
     try:
-        results = calculate(args.sizing, workroot, args.jobs)
+        results = calculate(args.sizing, workroot, args.jobs, corners)
     except CalcError as error:
         print(f"handcalc: {error}", file=sys.stderr)
         return 1

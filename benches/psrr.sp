@@ -1,0 +1,26 @@
+miller_ota supply rejection bench
+* ----------------------------------------------------------------------------
+* psrr.sp  rejection of a VDD ripple by the follower at 1 MHz
+* ----------------------------------------------------------------------------
+
+.param vcm = 0.4
+
+* ---- supplies and bias -----------------------------------------------------
+Vdd    vdd    0      dc {vdd} ac 1
+Vcm    vcm    0      {vcm}
+Ibias  ibias  0      10u
+
+* ---- device under test -----------------------------------------------------
+Xdut   vcm out out ibias vdd 0 miller_ota
+
+* ---- load ------------------------------------------------------------------
+Rload  out    vcm    5k
+Cload  out    vcm    2p
+
+.control
+ac lin 1 1meg 1meg
+let psrr_1mhz_db = -db(v(out))
+print psrr_1mhz_db
+.endc
+
+.end

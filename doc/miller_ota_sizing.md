@@ -1,0 +1,138 @@
+# miller_ota sizing
+
+## 1 Circuit
+
+miller_ota is a two-stage Miller op-amp for the baseband TIA of the receiver.
+A PMOS input pair (M1, M2) at VCM = 0.4 V drives an NMOS mirror load (M3, M4).
+An NMOS common-source stage (M6) with a PMOS current source (M7) drives the
+output. Compensation is Cc (cap_cmim) in series with Rz (rppd) from the first
+stage's output (CC_A) to OUT. A PMOS reference diode (M8) takes the 10 uA
+drawn from IBIAS and sets the tail source (M5) and M7 by finger count. The
+input pair sits in its own n-well tied to TAIL.
+
+The ports are listed below.
+
+| Port | Direction | Bench condition |
+|---|---|---|
+| VDD | supply | 1.2 V |
+| VSS | supply | 0 V |
+| INP, INN | input | VCM = 0.4 V |
+| OUT | output | 2 pF parallel 5 kohm to VCM |
+| IBIAS | input | 10 uA drawn out of the cell to VSS |
+
+Every transistor is built from fingers of 5 um width, so that the mirror
+ratios are exact finger counts. The sizes below are those of
+design/miller_ota/sizing.json.
+
+| Device | Role | Type | L (um) | Fingers | W (um) | Current (uA) |
+|---|---|---|---|---|---|---|
+| M8 | reference diode | sg13_lv_pmos | 0.75 | 2 | 10 | 10 |
+| M5 | tail source | sg13_lv_pmos | 0.75 | 40 | 200 | 200 |
+| M7 | output source | sg13_lv_pmos | 0.75 | 100 | 500 | 500 |
+| M1, M2 | input pair | sg13_lv_pmos | 0.5 | 40 | 200 | 100 each |
+| M3, M4 | mirror load | sg13_lv_nmos | 3 | 9 | 45 | 100 each |
+| M6 | output stage | sg13_lv_nmos | 2 | 30 | 150 | 500 |
+| RZ | zero resistor | rppd | 6 | | 2 | |
+| CC | Miller capacitor | cap_cmim | 48 | | 48 | |
+
+## 2 Hand calculation
+
+The calculation works from single-device points of the kit's PSP models.
+Each device is swept alone in ngspice (VGS from 0 to 1.2 V in 1 mV steps, at
+the VDS and VSB it sees in the circuit) at each of the five corners, and its
+operating point is read at its own drain current. The node voltages follow
+one device at a time: VSG of M8 at 10 uA gives the bias, VGS of M3 at half the
+tail current gives N1 and CC_A, VSG of M1 at VSB = 0 gives TAIL = VCM + VSG1,
+and the VDS of M5, M6 and M7 follow from TAIL and VCM.
+
+The figures are then taken from these points:
+
+| Figure | Expression |
+|---|---|
+| DC gain | gm2/(gds2 + gds4) x gm6/(gds6 + gds7 + 1/5 kohm) |
+| GBW | gm1/(2 pi Cc) |
+| output pole | gm6 Cc / (2 pi (C1 C2 + Cc (C1 + C2))) |
+| mirror pole | gm3 / (2 pi C_N1), with its zero at twice the pole |
+| zero | 1 / (2 pi Cc (Rz - 1/gm6)) |
+| noise at 1 MHz | en^2 = 2 (Sid2 + Sid4 + (Sfl2 + Sfl4)/f) / gm1^2 |
+| supply current | IBIAS (1 + 40/2 + 100/2) |
+
+C1 is the capacitance of CC_A (drains of M2 and M4 with overlap and junction
+parts, gate of M6), and C2 is the 2 pF load with the drains of M6 and M7.
+The unity-gain frequency and phase margin come from the pole-zero model with
+the dominant pole at GBW/A0.
+
+The choices were made in this order:
+
+1. Noise sets gm1. With a thermal factor near 1.5 for sg13_lv_pmos, 10
+   nV/sqrt(Hz) needs gm1 of about 1 mS with the load's share, so the pair
+   takes 100 uA a side at gm/ID 16 to 22, which gives 1.6 to 2.2 mS and
+   6.5 nV/sqrt(Hz) at tt.
+2. The tail must keep VDS of M5 above Vdsat + 50 mV at ss -40 C, where VSG1
+   is largest. L of the current sources is 0.75 um, so Vdsat5 is 0.13 to
+   0.18 V against 0.31 to 0.47 V across M5.
+3. The DC gain row needs both stages. The first stage reaches 31.6 to 32.8
+   dB with the NMOS load at L = 3 um. Into 5 kohm the second stage gives 20.5
+   to 23.0 dB with 500 uA in M6.
+4. Cc sets the GBW, 66 MHz at ss 85 C with Cc = 3.8 pF (48 um x 48 um of MIM
+   at the slow capacitor corner).
+5. Rz puts the zero onto the output pole (100 to 155 MHz). With Rz = 3 squares
+   of rppd (815 ohm at tt) the zero lies at 58 to 106 MHz.
+
+## 3 Figures
+
+The hand calculation is repeated by the command below, which prints both
+tables of this section and the operating points at each corner.
+
+    python3 -m domgm.handcalc design/miller_ota/sizing.json
+
+The predicted figures are listed below, with the schematic's simulated figures
+beside them. The simulated figures come from
+`signoff sim signoff/miller_ota.toml ac noise op offset psrr cmrr slew tia --schematic`
+at the five corners of signoff/miller_ota.limits.toml, on the schematic netlist
+without parasitics. The extracted figures of the layout are in signoff's
+report and in the closing section of this note.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| DC gain, predicted (dB) | >= 50 | 53.96 | 55.54 | 52.71 | 55.23 | 52.33 |
+| DC gain, simulated (dB) | >= 50 | 53.90 | 55.48 | 52.60 | 55.20 | 52.29 |
+| UGB, predicted (MHz) | >= 40 | 79.1 | 119.2 | 62.8 | 105.4 | 64.0 |
+| UGB, simulated (MHz) | >= 40 | 72.9 | 118.6 | 56.0 | 101.6 | 58.0 |
+| phase margin, predicted (deg) | >= 55 | 84.7 | 96.9 | 84.7 | 84.9 | 70.5 |
+| phase margin, simulated (deg) | >= 55 | 70.5 | 66.0 | 74.0 | 65.1 | 61.6 |
+| noise, predicted (nV/sqrt(Hz)) | <= 10 | 6.54 | 5.46 | 7.60 | 5.33 | 7.41 |
+| noise, simulated (nV/sqrt(Hz)) | <= 10 | 6.57 | 5.52 | 7.65 | 5.35 | 7.41 |
+| supply current, predicted (uA) | <= 800 | 710 | 710 | 710 | 710 | 710 |
+| supply current, simulated (uA) | <= 800 | 722.2 | 715.4 | 718.7 | 728.2 | 729.0 |
+
+The DC gain and noise agree within 0.1 dB and 1 %. The pole-zero model
+overstates the phase margin by 4 to 31 degrees, because it treats the mirror
+pole as a clean doublet and neglects the pair's drain capacitance at N1, so
+the margin was set from the simulation.
+
+The stretch rows simulated on the schematic are listed below.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| offset sigma, 40 samples (mV) | <= 2.5 | 0.460 | 0.456 | 0.466 | 0.459 | 0.468 |
+| PSRR at 1 MHz (dB) | >= 40 | 66.9 | 66.7 | 64.4 | 69.7 | 66.9 |
+| CMRR at 1 MHz (dB) | >= 60 | 79.3 | 80.2 | 79.6 | 78.8 | 77.6 |
+| slew rate (V/us) | >= 30 | 35.8 | 35.1 | 29.6 | 43.6 | 36.3 |
+| DC error (mV) | <= 5 | 0.36 | 0.46 | 0.45 | 0.29 | 0.25 |
+| TIA error at DC (dB) | <= 0.1 | 0.191 | 0.151 | 0.230 | 0.155 | 0.237 |
+| TIA error at 2 MHz (dB) | <= 1.0 | 0.42 | 0.39 | 0.52 | 0.34 | 0.45 |
+
+## 4 Known shortfalls
+
+The TIA error at DC misses its 0.1 dB at every corner. In the TIA the op-amp
+drives about 1.15 kohm (5 kohm parallel R_F plus the input network), where the
+second stage gives about 13 dB instead of 21 dB, so the op-amp's gain in the
+TIA is near 45 dB against the 48.4 dB the loop-gain requirement asks. A
+low-voltage cascode mirror load would add about 10 dB to the first stage and
+is the intended fix.
+
+The slew rate misses at ss 85 C by 0.4 V/us. The 20 % to 80 % time of the
+0.4 V step in inverting unity gain is set mostly by the loop bandwidth (UGB/2),
+not by the tail current over Cc (52 V/us at ss 85 C), so a higher UGB at that
+corner is the fix.

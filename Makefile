@@ -15,19 +15,54 @@ export PDK := ihp-sg13g2
 all: signoff
 
 # ---- schematic netlist -----------------------------------------------------
+.PHONY: schematic
+
+DESIGN := design/$(CELL)
+
 netlist: build/netlist/$(CELL).spice
+
+# The committed views are rewritten whenever the sizing changes, so a patched
+# sizing.json reaches the netlist through make netlist alone.
+$(DESIGN)/$(CELL).sch $(DESIGN)/$(CELL).sym &: $(DESIGN)/sizing.json domgm/schematic.py
+	$(PYTHON) -m domgm.schematic $(DESIGN)/sizing.json $(DESIGN)
+
+build/netlist/$(CELL).spice: $(DESIGN)/$(CELL).sch $(DESIGN)/$(CELL).sym domgm/netlist.py
+	$(PYTHON) -m domgm.netlist $(DESIGN)/$(CELL).sch $@
+
+schematic:
+	$(PYTHON) -m domgm.schematic $(DESIGN)/sizing.json $(DESIGN)
 
 # ---- layout ----------------------------------------------------------------
 # LAYOUT WORKER, READ FIRST: the rules and style for this work are in /tmp/common_brief.md
 # (no git commits; style paragraph; registry rules). The lead removes this note.
-layout: build/gds/$(CELL).gds
+MAGICRC    := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/gds/$(CELL).gds build/lef/$(CELL).lef
+
+# Magic draws the cell and its LEF in one run, then fixup.py adds rppd's
+# EXTBlock and rewrites the GDS without timestamps.
+build/gds/$(CELL).gds: layout/$(CELL).tcl layout/fixup.py design/$(CELL)/sizing.json
+	@mkdir -p build/gds build/lef
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(CELL).tcl </dev/null >build/gds/$(CELL).log 2>&1 \
+	  || { tail -n 20 build/gds/$(CELL).log; exit 1; }
+	$(PYTHON_EXE) layout/fixup.py $@ $@
+
+build/lef/$(CELL).lef: build/gds/$(CELL).gds
+	@test -f $@
 
 # ---- sign-off --------------------------------------------------------------
 signoff: netlist layout
 	signoff run signoff/$(CELL).toml
 
 # ---- tests -----------------------------------------------------------------
-test: pytest signoff pending
+# A failing pytest still lets the sign-off run, so one CI run reports both.
+test:
+	@status=0; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -10,7 +10,7 @@ CELL       := miller_ota
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout signoff test pytest pending clean
+.PHONY: all netlist layout views signoff test pytest pending clean
 
 all: signoff
 
@@ -33,26 +33,28 @@ schematic:
 	$(PYTHON) -m domgm.schematic $(DESIGN)/sizing.json $(DESIGN)
 
 # ---- layout ----------------------------------------------------------------
-# LAYOUT WORKER, READ FIRST: the rules and style for this work are in /tmp/common_brief.md
-# (no git commits; style paragraph; registry rules). The lead removes this note.
 MAGICRC    := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/gds/$(CELL).gds build/lef/$(CELL).lef
 
 # Magic draws the cell and its LEF in one run, then fixup.py adds rppd's
 # EXTBlock and rewrites the GDS without timestamps.
-build/gds/$(CELL).gds: layout/$(CELL).tcl layout/fixup.py design/$(CELL)/sizing.json
+build/gds/$(CELL).gds build/lef/$(CELL).lef &: layout/$(CELL).tcl layout/fixup.py design/$(CELL)/sizing.json
 	@mkdir -p build/gds build/lef
-	rm -f $@
+	rm -f build/gds/$(CELL).gds build/lef/$(CELL).lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(CELL).tcl </dev/null >build/gds/$(CELL).log 2>&1 \
 	  || { tail -n 20 build/gds/$(CELL).log; exit 1; }
-	$(PYTHON_EXE) layout/fixup.py $@ $@
+	$(PYTHON_EXE) layout/fixup.py build/gds/$(CELL).gds build/gds/$(CELL).gds
 
-build/lef/$(CELL).lef: build/gds/$(CELL).gds
-	@test -f $@
+# ---- hand-over views --------------------------------------------------------
+# A fresh generation beside the committed views, for signoff's rebuilt check.
+views: build/views/$(CELL).sch build/views/$(CELL).sym
+
+build/views/$(CELL).sch build/views/$(CELL).sym &: $(DESIGN)/sizing.json domgm/schematic.py
+	$(PYTHON) -m domgm.schematic $(DESIGN)/sizing.json build/views
 
 # ---- sign-off --------------------------------------------------------------
-signoff: netlist layout
+signoff: netlist layout views
 	signoff run signoff/$(CELL).toml
 
 # ---- tests -----------------------------------------------------------------

@@ -12,6 +12,8 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from domgm import schematic
+
 BOLTZMANN = 1.380649e-23
 VDD = 1.2
 VCM = 0.4
@@ -226,15 +228,9 @@ def operating_table(points):
 # ---- command ---------------------------------------------------------------
 def load_sizing(path):
     try:
-        sizing = json.loads(Path(path).read_text())
-        names = {d["name"] for d in sizing["devices"]}
-        sizing["rz"]["l_um"], sizing["cc"]["w_um"], sizing["finger_width_um"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise CalcError(f"cannot read the sizing {path}: {error}") from error
-    missing = {"M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8"} - names
-    if missing:
-        raise CalcError(f"the sizing {path} lacks {', '.join(sorted(missing))}")
-    return sizing
+        return schematic.load_sizing(path)
+    except schematic.SizingError as error:
+        raise CalcError(str(error)) from None
 
 
 def calculate(sizing_path, workroot, jobs, corners=CORNERS):

@@ -25,12 +25,12 @@ def test_missing_sizing_fails(tmp_path):
 
 
 def test_garbled_sizing_fails():
-    with pytest.raises(handcalc.CalcError, match="cannot read"):
+    with pytest.raises(handcalc.CalcError, match="not valid JSON"):
         handcalc.load_sizing(CASES / "sizing_garbled.json")
 
 
 def test_sizing_without_output_stage_fails():
-    with pytest.raises(handcalc.CalcError, match="lacks M6"):
+    with pytest.raises(handcalc.CalcError, match="differ"):
         handcalc.load_sizing(CASES / "sizing_without_m6.json")
 
 

@@ -30,7 +30,7 @@ design/miller_ota/sizing.json.
 | M5 | tail source | sg13_lv_pmos | 0.75 | 40 | 200 | 200 |
 | M7 | output source | sg13_lv_pmos | 0.75 | 100 | 500 | 500 |
 | M1, M2 | input pair | sg13_lv_pmos | 0.5 | 40 | 200 | 100 each |
-| M3, M4 | mirror load | sg13_lv_nmos | 3 | 9 | 45 | 100 each |
+| M3, M4 | mirror load | sg13_lv_nmos | 3 | 8 | 40 | 100 each |
 | M6 | output stage | sg13_lv_nmos | 2 | 30 | 150 | 500 |
 | RZ | zero resistor | rppd | 6 | | 2 | |
 | CC | Miller capacitor | cap_cmim | 48 | | 48 | |
@@ -81,58 +81,70 @@ The choices were made in this order:
 
 ## 3 Figures
 
-The hand calculation is repeated by the command below, which prints both
-tables of this section and the operating points at each corner.
+The hand calculation is repeated by the command below, which prints the
+predicted figures and the operating points at each corner.
 
     python3 -m domgm.handcalc design/miller_ota/sizing.json
 
-The predicted figures are listed below, with the schematic's simulated figures
-beside them. The simulated figures come from
-`signoff sim signoff/miller_ota.toml ac noise op offset psrr cmrr slew tia --schematic`
-at the five corners of signoff/miller_ota.limits.toml, on the schematic netlist
-without parasitics. The extracted figures of the layout are in signoff's
-report and in the closing section of this note.
+The table below sets each predicted figure beside two simulations. The
+schematic figures come from
+`signoff sim signoff/miller_ota.toml ac noise op --schematic` at the five
+corners of signoff/miller_ota.limits.toml, without parasitics. The extracted
+figures come from `signoff run signoff/miller_ota.toml` in CI on commit
+b98c3c6 (RC extraction of the Magic layout, spec/values.csv of that run).
+
+| Figure | Limit | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| DC gain (dB) | >= 50 | predicted | 54.13 | 55.71 | 52.84 | 55.41 | 52.47 |
+| | | schematic | 54.10 | 55.68 | 52.78 | 55.39 | 52.44 |
+| | | extracted | 53.81 | 55.36 | 52.51 | 55.07 | 52.18 |
+| UGB (MHz) | >= 40 | predicted | 80.1 | 121.3 | 63.6 | 106.9 | 64.7 |
+| | | schematic | 74.1 | 121.9 | 56.9 | 103.8 | 58.7 |
+| | | extracted | 71.0 | 112.3 | 54.5 | 99.0 | 56.2 |
+| phase margin (deg) | >= 55 | predicted | 84.9 | 96.9 | 85.0 | 85.0 | 70.7 |
+| | | schematic | 70.7 | 64.8 | 74.3 | 64.9 | 62.0 |
+| | | extracted | 67.1 | 60.9 | 71.1 | 60.9 | 59.6 |
+| noise (nV/sqrt(Hz)) | <= 10 | predicted | 6.52 | 5.45 | 7.58 | 5.32 | 7.39 |
+| | | schematic | 6.55 | 5.50 | 7.63 | 5.33 | 7.39 |
+| | | extracted | 6.57 | 5.52 | 7.65 | 5.35 | 7.41 |
+| supply current (uA) | <= 800 | predicted | 710 | 710 | 710 | 710 | 710 |
+| | | schematic | 722.2 | 715.4 | 718.8 | 728.2 | 729.0 |
+| | | extracted | 743.3 | 739.3 | 737.2 | 753.3 | 748.5 |
+| offset sigma, 40 samples (mV) | <= 2.5 | extracted | 0.308 | 0.313 | 0.301 | 0.316 | 0.302 |
+
+The DC gain and noise agree within 0.1 dB and 1 % with the schematic. The
+pole-zero model overstates the phase margin by up to 32 degrees, because it
+treats the mirror pole as a clean doublet and neglects part of the capacitance
+at N1, so Cc and Rz were set from the simulation. Extraction costs 3 to 10 MHz
+of UGB and 2.4 to 4 degrees of margin.
+
+The extracted supply current is 20 to 25 uA above the schematic's. The
+extracted M7 carries 545 uA at ff_cold against about 520 uA in the schematic,
+where it is one device of 100 fingers. The extraction writes every finger as a
+device of its own with its own junction areas. The row keeps 47 uA of margin.
+
+The stretch rows of the same CI run are listed below.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| DC gain, predicted (dB) | >= 50 | 53.96 | 55.54 | 52.71 | 55.23 | 52.33 |
-| DC gain, simulated (dB) | >= 50 | 53.90 | 55.48 | 52.60 | 55.20 | 52.29 |
-| UGB, predicted (MHz) | >= 40 | 79.1 | 119.2 | 62.8 | 105.4 | 64.0 |
-| UGB, simulated (MHz) | >= 40 | 72.9 | 118.6 | 56.0 | 101.6 | 58.0 |
-| phase margin, predicted (deg) | >= 55 | 84.7 | 96.9 | 84.7 | 84.9 | 70.5 |
-| phase margin, simulated (deg) | >= 55 | 70.5 | 66.0 | 74.0 | 65.1 | 61.6 |
-| noise, predicted (nV/sqrt(Hz)) | <= 10 | 6.54 | 5.46 | 7.60 | 5.33 | 7.41 |
-| noise, simulated (nV/sqrt(Hz)) | <= 10 | 6.57 | 5.52 | 7.65 | 5.35 | 7.41 |
-| supply current, predicted (uA) | <= 800 | 710 | 710 | 710 | 710 | 710 |
-| supply current, simulated (uA) | <= 800 | 722.2 | 715.4 | 718.7 | 728.2 | 729.0 |
-
-The DC gain and noise agree within 0.1 dB and 1 %. The pole-zero model
-overstates the phase margin by 4 to 31 degrees, because it treats the mirror
-pole as a clean doublet and neglects the pair's drain capacitance at N1, so
-the margin was set from the simulation.
-
-The stretch rows simulated on the schematic are listed below.
-
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| offset sigma, 40 samples (mV) | <= 2.5 | 0.460 | 0.456 | 0.466 | 0.459 | 0.468 |
-| PSRR at 1 MHz (dB) | >= 40 | 66.9 | 66.7 | 64.4 | 69.7 | 66.9 |
-| CMRR at 1 MHz (dB) | >= 60 | 79.3 | 80.2 | 79.6 | 78.8 | 77.6 |
-| slew rate (V/us) | >= 30 | 35.8 | 35.1 | 29.6 | 43.6 | 36.3 |
-| DC error (mV) | <= 5 | 0.36 | 0.46 | 0.45 | 0.29 | 0.25 |
-| TIA error at DC (dB) | <= 0.1 | 0.191 | 0.151 | 0.230 | 0.155 | 0.237 |
-| TIA error at 2 MHz (dB) | <= 1.0 | 0.42 | 0.39 | 0.52 | 0.34 | 0.45 |
+| PSRR at 1 MHz (dB) | >= 40 | 64.9 | 65.1 | 62.2 | 67.9 | 64.6 |
+| CMRR at 1 MHz (dB) | >= 60 | 75.5 | 80.2 | 75.4 | 78.2 | 70.9 |
+| slew rate (V/us) | >= 30 | 35.0 | 34.4 | 28.9 | 42.6 | 35.1 |
+| DC error (mV) | <= 5 | 0.26 | 0.41 | 0.30 | 0.25 | 0.10 |
+| TIA error at DC (dB) | <= 0.1 | 0.192 | 0.153 | 0.231 | 0.157 | 0.239 |
+| TIA error at 2 MHz (dB) | <= 1.0 | 0.42 | 0.39 | 0.51 | 0.34 | 0.45 |
+| area (um2) | <= 15000 | 8393 | | | | |
 
 ## 4 Known shortfalls
 
 The TIA error at DC misses its 0.1 dB at every corner. In the TIA the op-amp
 drives about 1.15 kohm (5 kohm parallel R_F plus the input network), where the
 second stage gives about 13 dB instead of 21 dB, so the op-amp's gain in the
-TIA is near 45 dB against the 48.4 dB the loop-gain requirement asks. A
-low-voltage cascode mirror load would add about 10 dB to the first stage and
-is the intended fix.
+TIA is near 45 dB against the 48.4 dB that the loop-gain requirement asks. A
+low-voltage cascode mirror load would add about 10 dB to the first stage.
 
-The slew rate misses at ss 85 C by 0.4 V/us. The 20 % to 80 % time of the
+The slew rate misses at ss 85 C by 1.1 V/us. The 20 % to 80 % time of the
 0.4 V step in inverting unity gain is set mostly by the loop bandwidth (UGB/2),
-not by the tail current over Cc (52 V/us at ss 85 C), so a higher UGB at that
-corner is the fix.
+not by the tail current over Cc (52 V/us at ss 85 C). A tail of 220 uA lifts
+the UGB at ss 85 C by about 10 % on the schematic but costs 6 degrees of margin
+at ss -40 C, which the extracted 60.9 degrees cannot spare.

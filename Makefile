@@ -10,9 +10,13 @@ CELL       := miller_ota
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout views signoff test pytest pending clean
+.PHONY: all netlist layout views signoff test pytest pending clean spec
 
 all: signoff
+
+# ---- receiver spec ---------------------------------------------------------
+spec:
+	$(PYTHON) -m domgm spec specs/halow_zif4.yaml
 
 # ---- schematic netlist -----------------------------------------------------
 .PHONY: schematic

@@ -44,7 +44,7 @@ The table below lists the findings of the first review.
      - Complex loop gain of the slice's own network, solved numerically.
      - T = 8.2 and 1.97 at -90 degrees give 0.064 and 1.0 dB; an ngspice .ac
        of the TIA network with an ideal single-pole amplifier.
-     - no (domgm.tia not written)
+     - yes (tests/test_tia.py)
    * - O3
      - high
      - A0 benched into 5 kohm, while the TIA loads the op-amp with about
@@ -53,7 +53,7 @@ The table below lists the findings of the first review.
        transimpedance error at DC and at the channel edge at every corner.
      - benches/tia.sp in signoff (rows tia_error_dc and tia_error_edge); a
        unit check of domgm.tia against it.
-     - bench yes, unit check no
+     - yes (benches/tia.sp; tests/test_tia.py runs it on the derived amplifier)
    * - O4
      - medium
      - The slice's switches have almost no drive with their source at 0.6 V.
@@ -77,7 +77,7 @@ The table below lists the findings of the first review.
      - C_BB,max takes the bandwidth as an argument; the flow uses the
        channel's.
      - Cases for zif 1, 2, 4 MHz and lif 1, 2 MHz against hand calculations.
-     - no (domgm.mixer not written)
+     - yes (tests/test_spec.py, tests/test_tia.py)
    * - L2
      - high
      - A failed sizing rule stopped the flow, so the planted table fault
@@ -93,7 +93,7 @@ The table below lists the findings of the first review.
      - The refused combinations of the spec loader; M from 3.
      - A case just past each edge stops with the keys named, one just inside
        passes.
-     - no (domgm.spec not written)
+     - yes (tests/test_spec.py)
    * - L4
      - medium
      - Tool failures read as passes: xschem exits 0 on a missing symbol,
@@ -177,16 +177,16 @@ simulated for them by the reviewers.
        at the edge and one with 0.83 dB at DC must read above their limits.
      - yes
    * - R2
-     - not built yet
+     - fixed
      - In lif mode with a 2 MHz channel and if_mhz 1.5, C_BB defaults to
        C_BB,max(2 MHz) = 1.59 nF, whose pole at 1 MHz from the LO costs 8.6 dB
        at the far channel edge (2.5 MHz). This follows from the single-pole
        form of the baseband impedance with R = M R_eq = 100 ohm.
-     - Rule for domgm.spec: the default C_BB is C_BB,max at twice f_edge
+     - domgm.spec takes the default C_BB as C_BB,max at twice f_edge
        (5 MHz here, 637 pF), where f_edge is BW/2 for zif and if_mhz + BW/2
        for lif.
      - A lif case in the equation tests.
-     - no (item domgm:opamp_spec in signoff/pending)
+     - yes (tests/test_mixer.py)
    * - R3
      - not built yet
      - The slice's transimpedance row does not say which output it reads;

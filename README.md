@@ -15,12 +15,15 @@ off against is signoff/miller_ota.limits.toml.
 
 ## 1 Commands
 
-The two commands below are run from the repository root.
+The commands below are run from the repository root. The `domgm` command is
+installed with `python3 -m pip install -e .`, and `python3 -m domgm` runs the
+same from the work tree.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematic, draws the layout and runs `signoff run signoff/miller_ota.toml` |
 | `make test` | runs the pytest suite, then the same build and sign-off, and prints signoff/pending |
+| `domgm spec specs/halow_zif4.yaml` | checks a receiver spec, prints its baseband numbers and the derived op-amp specification, and writes build/spec/halow_zif4.json |
 
 Other targets are `make netlist`, `make layout`, `make schematic` and
 `python3 -m domgm.handcalc`, which repeats the hand calculation of

@@ -62,6 +62,35 @@ parts, gate of M6), and C2 is the 2 pF load with the drains of M6 and M7.
 The unity-gain frequency and phase margin come from the pole-zero model with
 the dominant pole at GBW/A0.
 
+The operating points at tt are listed below. PMOS voltages are magnitudes.
+Each device is taken at the mirror's nominal current, so the VDS spread of
+the mirror is not in these points.
+
+| Device | ID (uA) | VGS (V) | VDS (V) | VT (V) | Vdsat (V) | gm (mS) | gm/ID (1/V) | gds (uS) |
+|---|---|---|---|---|---|---|---|---|
+| M1 | 100.0 | 0.413 | 0.399 | 0.364 | 0.129 | 1.819 | 18.2 | 18.45 |
+| M2 | 100.0 | 0.413 | 0.399 | 0.364 | 0.129 | 1.819 | 18.2 | 18.45 |
+| M3 | 100.0 | 0.414 | 0.413 | 0.205 | 0.208 | 0.887 | 8.9 | 24.93 |
+| M4 | 100.0 | 0.414 | 0.413 | 0.205 | 0.208 | 0.887 | 8.9 | 24.93 |
+| M5 | 200.0 | 0.477 | 0.388 | 0.357 | 0.159 | 2.508 | 12.5 | 30.36 |
+| M6 | 500.0 | 0.411 | 0.400 | 0.215 | 0.200 | 4.631 | 9.3 | 147.64 |
+| M7 | 500.0 | 0.474 | 0.800 | 0.357 | 0.157 | 6.361 | 12.7 | 34.10 |
+| M8 | 10.0 | 0.476 | 0.475 | 0.357 | 0.158 | 0.126 | 12.6 | 1.20 |
+
+The operating points at ss_cold, where the tail headroom is least, are listed
+below.
+
+| Device | ID (uA) | VGS (V) | VDS (V) | VT (V) | Vdsat (V) | gm (mS) | gm/ID (1/V) | gds (uS) |
+|---|---|---|---|---|---|---|---|---|
+| M1 | 100.0 | 0.490 | 0.432 | 0.439 | 0.105 | 2.161 | 21.6 | 21.90 |
+| M2 | 100.0 | 0.490 | 0.432 | 0.439 | 0.105 | 2.161 | 21.6 | 21.90 |
+| M3 | 100.0 | 0.458 | 0.458 | 0.284 | 0.169 | 1.085 | 10.8 | 26.87 |
+| M4 | 100.0 | 0.458 | 0.458 | 0.284 | 0.169 | 1.085 | 10.8 | 26.87 |
+| M5 | 200.0 | 0.545 | 0.310 | 0.432 | 0.134 | 2.876 | 14.4 | 47.24 |
+| M6 | 500.0 | 0.462 | 0.400 | 0.297 | 0.164 | 5.638 | 11.3 | 167.91 |
+| M7 | 500.0 | 0.541 | 0.800 | 0.432 | 0.131 | 7.342 | 14.7 | 41.27 |
+| M8 | 10.0 | 0.543 | 0.542 | 0.432 | 0.132 | 0.146 | 14.6 | 1.24 |
+
 The choices were made in this order:
 
 1. Noise sets gm1. With a thermal factor near 1.5 for sg13_lv_pmos, 10

@@ -18,6 +18,12 @@ all: signoff
 spec:
 	$(PYTHON) -m domgm spec specs/halow_zif4.yaml
 
+# ---- gm/ID tables ----------------------------------------------------------
+.PHONY: tables
+
+tables:
+	$(PYTHON) -m domgm tables
+
 # ---- schematic netlist -----------------------------------------------------
 .PHONY: schematic
 
@@ -65,6 +71,7 @@ signoff: netlist layout views
 # A failing pytest still lets the sign-off run, so one CI run reports both.
 test:
 	@status=0; \
+	$(MAKE) --no-print-directory tables || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from domgm import spec as receiver
 from domgm import tia
+from domgm.gmid import build as gmid
 
 DEFAULT_OUT = Path("build/spec")
 
@@ -142,6 +143,40 @@ def command_spec(arguments):
     return 0
 
 
+def process_count(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"needs at least one process, not {value}")
+    return value
+
+
+def command_tables(arguments):
+    try:
+        result = gmid.build_tables(jobs=arguments.jobs, cache=arguments.cache)
+    except gmid.BuildError as error:
+        print(f"domgm tables: {error}", file=sys.stderr)
+        return 1
+
+    if result.built:
+        print(f"key        {result.key}")
+        print(f"tables     {result.folder}")
+        print(f"sweeps     {result.sweeps} on {result.processes} processes")
+        print(f"time       {result.seconds:.1f} s")
+        print(f"ideal      {result.ideal:.1f} s  ({result.sweeps} x {result.mean:.3f} s / "
+              f"{result.processes})")
+        print(f"ratio      {result.seconds / result.ideal:.2f}")
+        return 0
+
+    stored = json.loads((result.folder / "manifest.json").read_text())
+    print(f"key        {result.key}")
+    print(f"tables     {result.folder} (reused in {result.seconds:.2f} s)")
+    print(f"sweeps     0 run, {stored['sweeps']} at build on {stored['processes']} processes")
+    print(f"time       {stored['build_s']:.1f} s at build")
+    print(f"ideal      {stored['ideal_s']:.1f} s  ({stored['sweeps']} x "
+          f"{stored['mean_sweep_s']:.3f} s / {stored['processes']})")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="domgm")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -153,6 +188,14 @@ def main(argv=None):
                              help="limits file with the binding rows")
     spec_parser.add_argument("--out", default=str(DEFAULT_OUT), help="folder of the derived JSON")
     spec_parser.set_defaults(handler=command_spec)
+
+    tables_parser = commands.add_parser(
+        "tables", help="build or reuse the gm/ID tables of every corner")
+    tables_parser.add_argument("--jobs", type=process_count, default=None,
+                               help="parallel sweeps (default: the number of cores)")
+    tables_parser.add_argument("--cache", default=None,
+                               help="cache folder (default: ${XDG_CACHE_HOME:-~/.cache}/domgm)")
+    tables_parser.set_defaults(handler=command_tables)
 
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)

@@ -35,6 +35,9 @@ RPPD_HEAD = 35e-6
 CMIM_AREA = {"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15}
 CMIM_EDGE = 40e-18
 
+# ngspice starts two OpenMP threads unless num_threads is set before the deck is read
+SINGLE_THREAD = "\nset num_threads=1\n"
+
 QUANTITIES = ["ids", "gm", "gds", "vth", "vdss", "cgs", "cgsol", "cgd",
               "cgdol", "cdd", "cjd", "sid", "sfl"]
 
@@ -76,7 +79,7 @@ def run_sweep(device, corner, bias, workdir):
     spiceinit = kit / "libs.tech/ngspice/.spiceinit"
     if not spiceinit.exists():
         raise CalcError(f"missing {spiceinit}")
-    shutil.copy(spiceinit, Path(workdir) / ".spiceinit")
+    Path(workdir, ".spiceinit").write_text(spiceinit.read_text() + SINGLE_THREAD)
     Path(workdir, "sweep.sp").write_text(sweep_deck(device, corner, bias))
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=workdir, env=env,

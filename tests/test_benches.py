@@ -77,6 +77,7 @@ def run_bench(bench, model, folder, params=None, deck=None):
     header.append(f".include {model}")
     path = Path(folder) / f"{bench}.sp"
     path.write_text("\n".join(header) + "\n" + body)
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:

@@ -4,7 +4,6 @@
 import json
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -107,7 +106,8 @@ print gain[0]
 def test_hand_calculation_agrees_with_circuit_at_tt(tmp_path):
     sizing = handcalc.load_sizing(SIZING)
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
+    (tmp_path / ".spiceinit").write_text((kit / "libs.tech/ngspice/.spiceinit").read_text()
+                                         + handcalc.SINGLE_THREAD)
     (tmp_path / "circuit.sp").write_text(circuit_deck(sizing))
     run = subprocess.run(["ngspice", "-b", "circuit.sp"], cwd=tmp_path, capture_output=True, text=True,
                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)

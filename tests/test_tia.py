@@ -188,6 +188,7 @@ def run_network(folder, params, deck=CASES / "tia_network.sp", include=None):
         lines.append(f".include {include}")
     path = Path(folder) / "tia_network.sp"
     path.write_text("\n".join(lines) + "\n" + body)
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,

@@ -24,10 +24,12 @@ same from the work tree.
 | `make` | netlists the schematic, draws the layout and runs `signoff run signoff/miller_ota.toml` |
 | `make test` | runs the pytest suite, then the same build and sign-off, and prints signoff/pending |
 | `domgm spec specs/halow_zif4.yaml` | checks a receiver spec, prints its baseband numbers and the derived op-amp specification, and writes build/spec/halow_zif4.json |
+| `domgm tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of cornerMOSlv, or reuses them from `${XDG_CACHE_HOME:-~/.cache}/domgm` |
 
-Other targets are `make netlist`, `make layout`, `make schematic` and
-`python3 -m domgm.handcalc`, which repeats the hand calculation of
-doc/miller_ota_sizing.md.
+Other targets are `make tables`, `make netlist`, `make layout`, `make views`,
+`make schematic` and `make spec`. `python3 -m domgm.handcalc` repeats the hand
+calculation of doc/miller_ota_sizing.md, and `python3 -m domgm.gmid.plot`
+redraws the gm/ID plots of doc/gmid_tables.md.
 
 ## 2 Tools
 
@@ -40,7 +42,7 @@ image; .ci/run installs the Python packages.
 | xschem | schematic and netlist |
 | Magic, KLayout | layout, GDS fix-up |
 | `signoff` | DRC, LVS, extraction and the specification over corners and mismatch |
-| Python 3.11 with numpy, PyYAML, jinja2, pytest | domgm and its tests |
+| Python 3.11 with numpy, PyYAML, jinja2, matplotlib, pytest | domgm and its tests |
 
 `signoff` is the project's sign-off. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -55,5 +57,7 @@ listed in signoff/pending, which CI prints at the end of every run.
 | benches/ | ngspice testbenches run by `signoff` |
 | layout/ | Magic generator and KLayout fix-up |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | sizing notes and review tables |
+| doc/ | sizing note, gm/ID tables, review table |
+| specs/ | receiver specs (YAML) |
+| lef/ | committed LEF of miller_ota |
 | tests/ | pytest; cases/ own inputs, fixtures/ files from elsewhere, faults/ planted bugs |

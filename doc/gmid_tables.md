@@ -130,6 +130,12 @@ clean copy of the tree, with an empty HOME, on an 8-core machine on
 | ideal parallel time   | 99.4 s    |
 | build / ideal         | 1.02      |
 
+The CI run of commit a0c4dd9 (`bash .ci/run` in a fresh clone with an empty
+HOME, same machine) printed 101.6 s against an ideal of 100.0 s, a ratio of
+1.02. Three whole-process timings of `python3 -m domgm tables` from an empty
+cache gave 101.2, 105.8 and 106.1 s of wall time (median 105.8 s) and a median
+of 803 s of CPU time, with at most 896 MiB in one process.
+
 The mean sweep time is measured inside the parallel run, so the ratio shows
 the scheduling overhead only. Run alone on one process, 44 sweeps at tt 27 C
 took 0.32 s each on average, which puts the build at 1.09 times the ideal of an

@@ -33,6 +33,7 @@ CORNERS = [
 RPPD_SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
 RPPD_HEAD = 35e-6
 CMIM_AREA = {"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15}
+# cap_cmim takes w and l in um, so both coefficients are per um
 CMIM_EDGE = 40e-18
 
 # ngspice starts two OpenMP threads unless num_threads is set before the deck is read
@@ -155,13 +156,20 @@ def device_points(sizing, corner, workroot):
 
 
 # ---- figures ---------------------------------------------------------------
+def resistor_value(rz, corner):
+    return (RPPD_SHEET[corner[3]] * rz["l_um"] / rz["w_um"]
+            + 2 * RPPD_HEAD / (rz["w_um"] * 1e-6))
+
+
+def capacitor_value(cc, corner):
+    return (CMIM_AREA[corner[4]] * cc["w_um"] * cc["l_um"]
+            + CMIM_EDGE * 2 * (cc["w_um"] + cc["l_um"]))
+
+
 def figures(sizing, corner, points, tail, output):
     p = points
-    rz_spec, cc_spec = sizing["rz"], sizing["cc"]
-    rz = (RPPD_SHEET[corner[3]] * rz_spec["l_um"] / rz_spec["w_um"]
-          + 2 * RPPD_HEAD / (rz_spec["w_um"] * 1e-6))
-    cc = (CMIM_AREA[corner[4]] * cc_spec["w_um"] * cc_spec["l_um"] * 1e12 * 1e-12
-          + CMIM_EDGE * 2 * (cc_spec["w_um"] + cc_spec["l_um"]) * 1e-6)
+    rz = resistor_value(sizing["rz"], corner)
+    cc = capacitor_value(sizing["cc"], corner)
 
     def drain_cap(point):
         return point["cdd"] + point["cjd"] + point["cgdol"]

@@ -95,9 +95,17 @@ Rload out cm 5k
 .control
 op
 print v(xdut.tail)
-ac dec 20 1 10
+ac dec 50 1 10G
 let gain = db(v(out)/v(src))
+let phase = 180 / pi * cph(v(out)/v(src))
 print gain[0]
+meas ac unity when gain=0
+meas ac phase_unity find phase when gain=0
+let margin = 180 + phase_unity - phase[0]
+print unity margin
+noise v(out) Vin lin 2 1e6 2e6
+setplot noise1
+print inoise_spectrum[0]
 .endc
 .end
 """
@@ -115,6 +123,28 @@ def test_hand_calculation_agrees_with_circuit_at_tt(tmp_path):
     tail = float(re.search(r"v\(xdut\.tail\)\s*=\s*(\S+)", run.stdout).group(1))
     gain = float(re.search(r"gain\[0\]\s*=\s*(\S+)", run.stdout).group(1))
 
+    unity = float(re.search(r"^unity\s*=\s*(\S+)", run.stdout, re.M).group(1))
+    margin = float(re.search(r"^margin\s*=\s*(\S+)", run.stdout, re.M).group(1))
+    noise = float(re.search(r"inoise_spectrum\[0\]\s*=\s*(\S+)", run.stdout).group(1))
+
     (figures, _), = handcalc.calculate(SIZING, str(tmp_path / "points"), 1, [TT])
     assert figures["tail_v"] == pytest.approx(tail, abs=0.015)
     assert figures["dc_gain_db"] == pytest.approx(gain, abs=1.0)
+    assert figures["en_1mhz_nv"] == pytest.approx(noise * 1e9, rel=0.05)
+    assert figures["ugb_mhz"] == pytest.approx(unity / 1e6, rel=0.15)
+
+    # The pole-zero model ignores part of the capacitance at N1 and reads the
+    # margin high (85 against 71 degrees at tt), so only its sense is held.
+    assert margin < figures["pm_deg"] < margin + 20
+
+
+def test_passives_match_the_kit_sheet_values():
+    sizing = handcalc.load_sizing(SIZING)
+    rz, cc = sizing["rz"], sizing["cc"]
+
+    # rppd 260 ohm per square and 35 ohm um at each head; cap_cmim 1.5 fF/um2
+    # and 40 aF/um of edge, at the typical sections
+    assert handcalc.resistor_value(rz, TT) == pytest.approx(260 * rz["l_um"] / rz["w_um"]
+                                                          + 2 * 35 / rz["w_um"])
+    assert handcalc.capacitor_value(cc, TT) * 1e12 == pytest.approx(
+        1.5e-3 * cc["w_um"] * cc["l_um"] + 40e-6 * 2 * (cc["w_um"] + cc["l_um"]))

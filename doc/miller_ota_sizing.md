@@ -103,9 +103,9 @@ The choices were made in this order:
 3. The DC gain row needs both stages. The first stage reaches 31.6 to 32.8
    dB with the NMOS load at L = 3 um. Into 5 kohm the second stage gives 20.5
    to 23.0 dB with 500 uA in M6.
-4. Cc sets the GBW, 66 MHz at ss 85 C with Cc = 3.8 pF (48 um x 48 um of MIM
+4. Cc sets the GBW, 66 MHz at ss 85 C with Cc = 3.81 pF (48 um x 48 um of MIM
    at the slow capacitor corner).
-5. Rz puts the zero onto the output pole (100 to 155 MHz). With Rz = 3 squares
+5. Rz puts the zero onto the output pole (101 to 155 MHz). With Rz = 3 squares
    of rppd (815 ohm at tt) the zero lies at 58 to 106 MHz.
 
 ## 3 Figures
@@ -127,10 +127,10 @@ b98c3c6 (RC extraction of the Magic layout, spec/values.csv of that run).
 | DC gain (dB) | >= 50 | predicted | 54.13 | 55.71 | 52.84 | 55.41 | 52.47 |
 | | | schematic | 54.10 | 55.68 | 52.78 | 55.39 | 52.44 |
 | | | extracted | 53.81 | 55.36 | 52.51 | 55.07 | 52.18 |
-| UGB (MHz) | >= 40 | predicted | 80.1 | 121.3 | 63.6 | 106.9 | 64.7 |
+| UGB (MHz) | >= 40 | predicted | 80.1 | 121.3 | 63.5 | 106.8 | 64.6 |
 | | | schematic | 74.1 | 121.9 | 56.9 | 103.8 | 58.7 |
 | | | extracted | 71.0 | 112.3 | 54.5 | 99.0 | 56.2 |
-| phase margin (deg) | >= 55 | predicted | 84.9 | 96.9 | 85.0 | 85.0 | 70.7 |
+| phase margin (deg) | >= 55 | predicted | 85.0 | 97.0 | 85.1 | 85.1 | 70.8 |
 | | | schematic | 70.7 | 64.8 | 74.3 | 64.9 | 62.0 |
 | | | extracted | 67.1 | 60.9 | 71.1 | 60.9 | 59.6 |
 | noise (nV/sqrt(Hz)) | <= 10 | predicted | 6.52 | 5.45 | 7.58 | 5.32 | 7.39 |

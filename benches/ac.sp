@@ -1,6 +1,6 @@
-miller_ota open-loop ac bench
+miller_ota follower loop-gain bench
 * ----------------------------------------------------------------------------
-* ac.sp  open-loop gain, unity-gain frequency and phase margin
+* ac.sp  loop gain of the unity-gain follower by a loop probe
 * ----------------------------------------------------------------------------
 
 .param vcm = 0.4
@@ -8,16 +8,16 @@ miller_ota open-loop ac bench
 * ---- supplies and bias -----------------------------------------------------
 Vdd    vdd    0      {vdd}
 Vcm    vcm    0      {vcm}
-Vin    ain    0      dc {vcm} ac 1
 Ibias  ibias  0      10u
 
 * ---- device under test -----------------------------------------------------
 Xdut   vcm inn out ibias vdd 0 miller_ota
 
-* The DC loop closes through an inductor, not a large resistor, because the
-* PSP gate current of the input pair would drop a volt across 1 Gohm.
-Lfb    out    inn    1G
-Cin    inn    ain    1
+* Tian's probe breaks the loop between OUT and INN. Vprobe is the series
+* voltage injection, Iprobe the shunt current injection into OUT, so INN still
+* loads OUT with the input pair's gate capacitance.
+Vprobe inn    out    dc 0 ac 1
+Iprobe 0      out    dc 0 ac 0
 
 * ---- load ------------------------------------------------------------------
 Rload  out    vcm    5k
@@ -29,17 +29,32 @@ op
 let dc_error_mv = abs(v(out) - v(vcm)) * 1e3
 print dc_error_mv
 
-* ---- open-loop response ----------------------------------------------------
+* ---- voltage injection -----------------------------------------------------
+ac dec 100 1 10G
+set voltage_plot = "$curplot"
+let v_out = v(out)
+let v_inn = v(inn)
+
+* ---- current injection -----------------------------------------------------
+alter @Vprobe[acmag] = 0
+alter @Iprobe[acmag] = 1
+ac dec 100 1 10G
+
+* With the current into INN written out, T = (Tv Ti - 1)/(Tv + Ti + 2)
+* stays finite when INN draws no current, as in a behavioural model.
+let v_out      = {$voltage_plot}.v_out
+let v_inn      = {$voltage_plot}.v_inn
+let i_inn      = -i(Vprobe)
+let loop       = -(v_out * (1 - i_inn) + i_inn * v_inn) / (v_inn + i_inn * (v_inn - v_out))
+let loop_db    = db(loop)
+let loop_deg   = cph(loop) * 180 / pi
+
 * The margin is read from the unwrapped phase relative to its value at 1 Hz,
 * so a loop whose phase passes -180 degrees before unity gain reads negative.
-ac dec 100 1 10G
-let gain       = v(out) / (v(vcm) - v(inn))
-let gain_db    = db(gain)
-let phase_deg  = cph(gain) * 180 / pi
-meas ac gain_low_db   find gain_db   at=1
-meas ac phase_low_deg find phase_deg at=1
-meas ac unity_hz      when gain_db=0 fall=1
-meas ac phase_ugb_deg find phase_deg when gain_db=0 fall=1
+meas ac gain_low_db   find loop_db   at=1
+meas ac phase_low_deg find loop_deg  at=1
+meas ac unity_hz      when loop_db=0 fall=1
+meas ac phase_ugb_deg find loop_deg  when loop_db=0 fall=1
 
 let dc_gain_db = gain_low_db
 let ugb_mhz    = unity_hz / 1e6

@@ -12,8 +12,9 @@ Vin    ain    0      dc {vcm} ac 1
 Ibias1 ibias1 0      10u
 Ibias2 ibias2 0      10u
 
-* Two copies of the open-loop bench share the source. The first sees it on
-* INN alone, the second on both inputs, so one .ac gives both gains.
+* Two copies of the open-loop bench, each closed at DC as in op.sp, share
+* the source. The first sees it on INN alone, the second on both inputs, so
+* one .ac gives both gains.
 
 * ---- differential copy -----------------------------------------------------
 Xdm    vcm inn1 out1 ibias1 vdd 0 miller_ota

@@ -14,7 +14,7 @@ Ibias  ibias  0      10u
 * ---- device under test -----------------------------------------------------
 Xdut   vcm inn out ibias vdd 0 miller_ota
 
-* DC loop as in ac.sp
+* DC loop as in op.sp
 Lfb    out    inn    1G
 Cin    inn    ain    1
 

@@ -14,7 +14,9 @@ Ibias  ibias  0      10u
 * ---- device under test -----------------------------------------------------
 Xdut   vcm inn out ibias vdd 0 miller_ota
 
-* DC loop as in ac.sp
+* The DC loop closes through an inductor rather than a large resistor. The
+* input pair's gate current, 74 pA at tt and 230 pA at ff_hot on the
+* schematic, would drop up to 0.23 V across 1 Gohm and move OUT off VCM.
 Lfb    out    inn    1G
 Cin    inn    ain    1
 

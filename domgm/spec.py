@@ -10,7 +10,9 @@ import yaml
 
 from domgm import mixer, tia
 
-DEFAULT_LIMITS = Path("signoff/miller_ota.limits.toml")
+# The limits are found from the work tree that holds this package, so the
+# command runs from any folder.
+DEFAULT_LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "miller_ota.limits.toml"
 ROWS = ("dc_gain", "ugb", "tia_error_dc", "tia_error_edge")
 
 
@@ -218,6 +220,8 @@ def read_yaml(path):
 
 # ---- limits ----------------------------------------------------------------
 def read_rows(limits):
+    if not Path(limits).is_file():
+        raise SpecError(f"{limits}: the limits file does not exist; give its path with --limits")
     try:
         table = tomllib.loads(Path(limits).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:

@@ -10,11 +10,13 @@ import tomllib
 from pathlib import Path
 
 import pytest
+import scipy.optimize
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 LIMITS = tomllib.loads((ROOT / "signoff" / "miller_ota.limits.toml").read_text())
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
@@ -61,25 +63,39 @@ def test_every_figure_has_a_bench():
         text = deck.read_text()
         assert re.search(r"^X\w+\s.*\smiller_ota\s*$", text, re.MULTILINE), name
         for figure in bench_figures(name):
-            assert len(re.findall(rf"^print {figure}$", text, re.MULTILINE)) == 1, figure
+            assert len(re.findall(rf"^\s*print {figure}$", text, re.MULTILINE)) == 1, figure
 
 
 # ---- bench runner ----------------------------------------------------------
-def run_bench(bench, model, folder, params=None, deck=None):
+def kit_sections(corner):
+    """Library sections of one corner of the limits file, typical where it names none."""
+    return [f".lib cornerMOSlv.lib mos_{corner['process']}",
+            f".lib cornerRES.lib res_{corner.get('res', 'typ')}",
+            f".lib cornerCAP.lib cap_{corner.get('cap', 'typ')}"]
+
+
+def run_bench(bench, model, folder, params=None, deck=None, corner=None, figures=None):
     """Run a bench with a model as the cell, under the header signoff would add.
 
+    With a corner, the kit's models are loaded for a transistor-level cell.
     Any ngspice error, failed measure, unparsed or missing figure raises BenchError.
     """
     text = deck if deck is not None else (BENCHES / f"{bench}.sp").read_text()
     _, _, body = text.partition("\n")
-    header = [f"* {bench} on {Path(model).name}", ".option seed=1", ".temp 27", ".param vdd=1.2"]
+    temperature = corner["temp"] if corner else 27
+    header = [f"* {bench} on {Path(model).name}", ".option seed=1", f".temp {temperature}",
+              ".param vdd=1.2"]
+    spiceinit = ""
+    if corner:
+        header += kit_sections(corner)
+        spiceinit = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
     header += [f".param {name}={value!r}" for name, value in (params or {}).items()]
     header.append(f".include {model}")
     path = Path(folder) / f"{bench}.sp"
     path.write_text("\n".join(header) + "\n" + body)
-    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+    (Path(folder) / ".spiceinit").write_text(spiceinit + "set num_threads=1\n")
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
                                 capture_output=True, text=True, timeout=120)
@@ -94,7 +110,7 @@ def run_bench(bench, model, folder, params=None, deck=None):
     if failures:
         raise BenchError(f"{bench}: {failures[0].strip()}")
 
-    figures = {}
+    found = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
         if not match:
@@ -105,12 +121,12 @@ def run_bench(bench, model, folder, params=None, deck=None):
             raise BenchError(f"{bench}: unparsed figure line {line!r}") from error
         if not math.isfinite(value):
             raise BenchError(f"{bench}: {match.group(1)} is {value}")
-        figures[match.group(1)] = value
+        found[match.group(1)] = value
 
-    missing = bench_figures(bench) - figures.keys()
+    missing = (set(figures) if figures is not None else bench_figures(bench)) - found.keys()
     if missing:
         raise BenchError(f"{bench}: no value for {', '.join(sorted(missing))}")
-    return figures
+    return found
 
 
 def linear(**changes):
@@ -157,6 +173,37 @@ def test_ac_phase_margin_against_limit(tmp_path):
     high = run_bench("ac", CASES / "three_pole_pm60.sp", tmp_path)["pm_deg"]
 
     assert low < limit < high
+
+
+# The loop probe keeps the output resistance and the gate capacitance of INN
+# in the loop, where an open-loop gain would leave the gate off OUT.
+LOADED = {"ota_a0": 1e3, "ota_p1": 10e3, "ota_p2": 30e6, "ota_rout": 2e3, "ota_cin": 1e-12}
+
+
+def loaded_loop_gain(frequency, cin):
+    s = 2j * math.pi * frequency
+    amplifier = LOADED["ota_a0"] / ((1 + s / (2 * math.pi * LOADED["ota_p1"]))
+                                    * (1 + s / (2 * math.pi * LOADED["ota_p2"])))
+    load = 1 / (1 / 5e3 + s * 2e-12 + s * cin)
+    return amplifier * load / (LOADED["ota_rout"] + load)
+
+
+def loaded_margin(cin):
+    unity = scipy.optimize.brentq(lambda f: abs(loaded_loop_gain(f, cin)) - 1, 1e3, 1e9)
+    phase = math.degrees(cmath.phase(loaded_loop_gain(unity, cin)) - cmath.phase(loaded_loop_gain(1, cin)))
+    return unity, 180 + phase
+
+
+def test_ac_loop_probe_keeps_the_loading(tmp_path):
+    unity, margin = loaded_margin(LOADED["ota_cin"])
+    unloaded_unity, unloaded_margin = loaded_margin(0)
+    assert unloaded_margin - margin > 3
+
+    figures = run_bench("ac", CASES / "loaded_ota.sp", tmp_path, LOADED)
+
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.05)
+    assert figures["ugb_mhz"] == pytest.approx(unity / 1e6, rel=0.002)
+    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(abs(loaded_loop_gain(1, 1e-12))), abs=0.01)
 
 
 # ---- ac: gain, bandwidth and output level ----------------------------------

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_gmid.py  gm/ID table keys, parsing and lookup on synthetic tables
 # ----------------------------------------------------------------------------
+import dataclasses
 import json
 import os
 import shutil
@@ -195,10 +196,10 @@ GRID = build.Grid(devices=("sg13_lv_nmos",), corners=("mos_tt",), temperatures=(
                   vds=(0.01, 0.05, 0.6, 1.2), vsb=(0.0, 0.3, 0.6))
 
 
-def synthetic_table(folder, peak=0.4):
+def synthetic_table(folder, peak=0.4, grid=GRID):
     """id_w linear in every axis, gm/ID a tent with its top at VGS = peak."""
     names = list(build.QUANTITIES)
-    lengths, vsb, vds, vgs = (np.array(axis) for axis in (GRID.lengths, GRID.vsb, GRID.vds, GRID.vgs))
+    lengths, vsb, vds, vgs = (np.array(axis) for axis in (grid.lengths, grid.vsb, grid.vds, grid.vgs))
     data = np.zeros((len(names), len(lengths), len(vsb), len(vds), len(vgs)), dtype=np.float32)
     shape = np.ix_(lengths, vsb, vds, vgs)
     length, source, drain, gate = shape
@@ -207,7 +208,7 @@ def synthetic_table(folder, peak=0.4):
     data[names.index("gds_id")] = 1.0
     folder.mkdir(parents=True, exist_ok=True)
     np.save(folder / build.table_name("sg13_lv_nmos", "mos_tt", 27), data)
-    manifest = {"key": "synthetic", "grid": GRID.definition(),
+    manifest = {"key": "synthetic", "grid": grid.definition(),
                 "quantities": {name: {} for name in names}}
     (folder / "manifest.json").write_text(json.dumps(manifest))
     return lookup.Table(folder, "sg13_lv_nmos", "mos_tt", 27)
@@ -251,6 +252,22 @@ def test_gmid_lookup_takes_the_branch_above_the_peak(tmp_path, peak):
     point = table.by_gmid(20.0, 0.5, vds=0.6, vsb=0.3)
     assert point["vgs"] == pytest.approx(peak + 0.1, abs=1e-6)
     assert point["gm_id"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_gmid_at_the_branch_end_gives_the_top_vgs(table):
+    point = table.by_gmid(25 - 50 * 0.8, 0.5, vds=0.6, vsb=0.0)
+    assert point["vgs"] == pytest.approx(1.2, abs=1e-9)
+
+
+def test_axis_of_one_point():
+    assert lookup.bracket("VSB", np.array([0.0]), 0.0) == (0, 0.0)
+
+
+def test_table_with_one_vsb_point(tmp_path):
+    grid = dataclasses.replace(GRID, vsb=(0.0,))
+    table = synthetic_table(tmp_path / "tables", grid=grid)
+    point = table.at(0.5, 0.37, 0.33, 0)
+    assert point["id_w"] == pytest.approx(1 + 2 * 0.37 + 3 * 0.33, rel=1e-6)
 
 
 @pytest.mark.parametrize("target", [25.5, 25 - 50 * 0.8 - 0.5])

@@ -138,6 +138,12 @@ def test_truncated_schematic_fails(tmp_path):
         netlist.make_netlist(CASES / "netlist_truncated.sch", tmp_path / "n.spice")
 
 
+@pytest.mark.parametrize("text", ["C {a}}", "} {"])
+def test_stray_closing_brace_is_named(text):
+    with pytest.raises(netlist.NetlistError, match="unbalanced '}'"):
+        netlist.records(text)
+
+
 def test_missing_schematic_fails(tmp_path):
     result = run_netlist(tmp_path / "absent.sch", tmp_path / "n.spice")
     assert result.returncode != 0
@@ -321,6 +327,23 @@ def test_sizes_follow_sizing(tmp_path):
     width = microns(data["finger_width_um"] * data["devices"][0]["fingers"])
     text = (tmp_path / "miller_ota.sch").read_text()
     assert f"name={data['devices'][0]['name']}\nl={microns(data['devices'][0]['l_um'])}\nw={width}\n" in text
+
+
+def test_one_finger_device_is_drawn(tmp_path):
+    data = sizing()
+    data["devices"][0]["fingers"] = 1
+    (tmp_path / "sizing.json").write_text(json.dumps(data))
+    schematic.write_views(tmp_path / "sizing.json", tmp_path)
+    assert f"w={microns(data['finger_width_um'])}\nng=1\n" in (tmp_path / "miller_ota.sch").read_text()
+
+
+@pytest.mark.parametrize("name, symbol", [("CC", "cap_cmim.sym"), ("RZ", "rppd.sym")])
+def test_passives_take_rotation_and_flip_of_their_slot(monkeypatch, name, symbol):
+    x, y, _, _ = schematic.PLACEMENT[name]
+    monkeypatch.setitem(schematic.PLACEMENT, name, (x, y, 1, 0))
+    text = schematic.schematic_text(sizing())
+    line = next(line for line in text.splitlines() if line.startswith("C {") and symbol in line)
+    assert line.split("}", 1)[1].split()[:4] == [str(x), str(y), "1", "0"]
 
 
 def test_garbled_sizing_fails(tmp_path):

@@ -233,6 +233,11 @@ def test_missing_key_case():
     assert "paths is missing; allowed integer 3 to 16" in refusal(CASES / "spec_missing_key.yaml")
 
 
+def test_one_problem_is_given_alone():
+    path = CASES / "spec_missing_key.yaml"
+    assert refusal(path) == f"{path}: paths is missing; allowed integer 3 to 16"
+
+
 def test_unknown_key():
     assert "unknown key 'tia_feedback_kohm'" in refusal(CASES / "spec_unknown_key.yaml")
 
@@ -264,8 +269,29 @@ def test_missing_file(tmp_path):
 
 
 def test_missing_limits(tmp_path):
-    with pytest.raises(spec.SpecError, match="cannot read the limits"):
+    with pytest.raises(spec.SpecError, match="limits file does not exist; give its path with --limits"):
         spec.load(DEFAULT, tmp_path / "absent.toml")
+
+
+def test_garbled_limits(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[[spec]\nname = ")
+    with pytest.raises(spec.SpecError, match="cannot read the limits"):
+        spec.load(DEFAULT, limits)
+
+
+def test_command_runs_from_another_folder(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "domgm", "spec", str(DEFAULT), "--out", "out"],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert json.loads((tmp_path / "out" / "halow_zif4.json").read_text())["rows"]["ugb"]["min"] == 40
+
+
+def test_command_names_an_absent_limits_file(tmp_path):
+    result = run_command("spec", "specs/halow_zif4.yaml", "--limits", str(tmp_path / "absent.toml"),
+                         "--out", str(tmp_path / "out"))
+    assert result.returncode == 1
+    assert "absent.toml: the limits file does not exist; give its path with --limits" in result.stderr
 
 
 def test_limits_without_row(tmp_path):

@@ -69,6 +69,10 @@ def test_smallest_threshold(edge):
     assert tia.smallest(lambda value: value >= edge, 1, 1e4) == pytest.approx(edge, rel=1e-9)
 
 
+def test_smallest_threshold_in_the_last_grid_step():
+    assert tia.smallest(lambda value: value >= 9900, 1, 1e4) == pytest.approx(9900, rel=1e-9)
+
+
 def test_smallest_none_and_low():
     assert tia.smallest(lambda value: False, 1, 1e4) is None
     assert tia.smallest(lambda value: True, 1, 1e4) == 1

@@ -4,8 +4,8 @@
 *
 * The test sets ota_rise_vus and ota_fall_vus (V/us) with a global .param.
 * A 10 mS input stage, clipped at SR x 1 pF, charges 1 pF, so OUT slews at
-* exactly those rates. GBW is 1.6 GHz, so in the bench's inverting stage
-* linear settling takes well under 1 ns and the 20 % to 80 % window is all slew.
+* exactly those rates. GBW is 1.6 GHz, so in the bench's follower the linear
+* tail of each edge lasts about a nanosecond and the peak slope is the slew.
 
 .subckt miller_ota INP INN OUT IBIAS VDD VSS
 .param irise = {ota_rise_vus * 1e6 * 1p}
@@ -20,5 +20,5 @@ R1     n1     VSS    100Meg
 C1     n1     VSS    1p
 
 * ---- output ----------------------------------------------------------------
-Eout   OUT    INP    n1 VSS  1
+Eout   OUT    VSS    n1 VSS  1
 .ends miller_ota

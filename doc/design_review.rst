@@ -8,7 +8,8 @@ Design review findings and their status
 The plan of domgm went through two reviews before design work began. The
 first had fifteen findings in three classes: ordinary operation (O), limits,
 errors and mode changes (L), and budgets (B). The second added three cases
-(R1 to R3). Each row below gives the failing case in short, its severity, the
+(R1 to R3). A third review, of the first signed-off block, added six cases
+(C1 to C6). Each row below gives the failing case in short, its severity, the
 fix taken, and the test or run that must cover it. The last column says
 whether that test exists in the repository now. A finding whose part is not
 built yet keeps its rule here and its item in signoff/pending.
@@ -33,7 +34,8 @@ The table below lists the findings of the first review.
      - An NMOS pair at VCM 0.6 V leaves its tail 0.14 to 0.21 V at ss -40 C,
        short of the 0.265 V it needs.
      - PMOS input pair at VCM 0.4 V; every device kept at VDS of at least
-       Vdsat + 50 mV at every corner; slew measured in inverting unity gain.
+       Vdsat + 50 mV at every corner; slew measured in the follower with the
+       input stepped between 0.2 and 0.6 V, inside the pair's input range.
      - Tail headroom printed by ``python3 -m domgm.handcalc`` at every
        corner; signoff rows at ss_cold; a sizing test of the headroom rule.
      - partly (no sizing tool yet)
@@ -134,7 +136,10 @@ The table below lists the findings of the first review.
      - high
      - A 1 Gohm DC loop is broken by the PSP gate current of a large pair at
        ff 85 C.
-     - DC loop through 1 GH and 1 F; the ac bench prints dc_error_mv.
+     - The open-loop benches (noise, op, cmrr) close their DC loop through
+       1 GH and 1 F. The gate current of the pair is 74 pA at tt and 230 pA
+       at ff_hot on the schematic, 0.23 V across 1 Gohm. The ac bench is a
+       follower and prints dc_error_mv.
      - dc_error_mv at every corner in signoff.
      - yes
    * - B4
@@ -197,3 +202,85 @@ simulated for them by the reviewers.
        datasheet alike; the limit stays 50 dBohm.
      - The slice bench's zt_dbohm.
      - no (item tia_slice:spec:transimpedance in signoff/pending)
+
+4 Review of the first signed-off block
+======================================
+
+The six cases below came from a review of the built miller_ota at commit
+8e0c79a (schematic, benches, layout, extraction and documents). The figures
+of the present design are those of the signoff run of commit aba127c on the
+extracted netlist, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 30 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - C1
+     - high
+     - At ff, -40 C with rppd at res_wcs and MIM at cap_bcs the phase margin
+       is 53.5 degrees open loop (50.2 in the follower loop) against 55. No
+       value of Rz alone mends it at both ff corners.
+     - Corners ff_cold_rc and ss_hot_rc in the locked limits; the sizing
+       searches every pairing of the res and cap sections with each MOS
+       corner.
+     - signoff's phase_margin row at ff_cold_rc; the crossings study.
+     - row yes, and it misses (miller_ota:spec:phase_margin in
+       signoff/pending); sizing tool and crossings not yet
+   * - C2
+     - medium
+     - The open-loop bench leaves the input pair's gate capacitance off OUT
+       and reads the margin 3 to 4 degrees high.
+     - phase_margin, ugb and dc_gain come from the loop gain of the
+       unity-gain follower, broken by Tian's probe at INN (benches/ac.sp).
+     - tests/test_bench_circuit.py: at tt on the schematic the probe reads
+       67.26 degrees, the open-loop deck 70.73 degrees bare and 67.24 degrees
+       with the measured 0.453 pF of INN added to OUT.
+       tests/test_benches.py: a behavioural amplifier with output resistance
+       and gate capacitance against its closed-form loop gain within 0.05
+       degree, and three-pole cases at 54.5 and 55.5 degrees.
+     - yes
+   * - C3
+     - medium
+     - Above the dominant pole Cc makes M6 a diode to VSS, so VSS ripple
+       reaches OUT far more than VDD ripple.
+     - Stretch row psrr_vss_1mhz; the psrr bench applies the ripple to VDD
+       and then to VSS.
+     - tests/test_bench_circuit.py: 37.46 dB at tt on the schematic against
+       38.37 dB from gm1, gm6 and Cc of the same operating point; VDD gives
+       66.42 dB. The row misses at every corner, 35.28 dB at worst
+       (domgm:stretch:miller_ota.psrr_vss_1mhz in signoff/pending).
+     - yes
+   * - C4
+     - low
+     - The 20 to 80 % time of the inverting stage's step was set by the
+       loop bandwidth, not by the slew.
+     - slew_rate is the smaller peak slope of OUT in the follower, the input
+       stepped between 0.2 and 0.6 V.
+     - tests/test_bench_circuit.py: 55.20 V/us at tt on the schematic
+       against I_tail/Cc of 57.06 V/us. tests/test_benches.py: a slew-limited
+       model with unequal edges in both orders, and at 29 and 31 V/us.
+     - yes
+   * - C5
+     - medium
+     - One narrow Metal4 strap feeds the top row, so the wiring resistance
+       sets the output mirror ratio; the extracted supply current exceeds
+       the schematic's by 25 uA at ff_cold. The LEF obstructs four pins.
+     - Wide supply straps and via arrays, M8 inside the source array with
+       dummies, pin access in the LEF.
+     - Extracted supply current within 1 % of the schematic's at every
+       corner.
+     - no (layout not yet reworked)
+   * - C6
+     - medium
+     - The tables' capacitances are those of a two-finger device, while PSP's
+       overlap capacitance per width falls with the finger count.
+     - The sizing corrects the overlap and junction parts to each device's
+       finger count.
+     - One device of many fingers against a direct .op within 2 %.
+     - no (sizing tool not written)

@@ -10,7 +10,8 @@ from domgm import netlist
 from test_benches import CASES, LIMITS, ROOT, run_bench
 
 DESIGN = ROOT / "design" / "miller_ota"
-TT = next(corner for corner in LIMITS["corner"] if corner["name"] == "tt")
+CORNERS = {corner["name"]: corner for corner in LIMITS["corner"]}
+TT = CORNERS["tt"]
 
 # Small-signal values of the schematic, read from its own .op
 OPERATING_POINT = """miller_ota operating point for the hand estimates
@@ -33,6 +34,28 @@ print tail_ua
 print gm1_ms
 print gm6_ms
 print cc_pf
+.endc
+
+.end
+"""
+
+
+# Gate current of INN in the follower, through a 0 V source
+GATE_CURRENT = """miller_ota gate current of INN
+
+.param vcm = 0.4
+Vdd    vdd    0      {vdd}
+Vcm    vcm    0      {vcm}
+Ibias  ibias  0      10u
+Xdut   vcm inn out ibias vdd 0 miller_ota
+Vgate  inn    out    0
+Rload  out    vcm    5k
+Cload  out    vcm    2p
+
+.control
+op
+let gate_pa = abs(i(Vgate)) * 1e12
+print gate_pa
 .endc
 
 .end
@@ -74,6 +97,17 @@ def test_loop_probe_against_open_loop_with_input_capacitance(cell, tmp_path):
     assert loaded["open_pm_deg"] == pytest.approx(probe["pm_deg"], abs=0.5)
     assert loaded["open_ugb_mhz"] == pytest.approx(probe["ugb_mhz"], rel=0.02)
     assert bare["open_pm_deg"] - probe["pm_deg"] > 1.5
+
+
+# ---- DC loop of the open-loop benches --------------------------------------
+@pytest.mark.parametrize("corner, low, high", [("tt", 50, 100), ("ff_hot", 150, 300)])
+def test_gate_current_would_offset_a_resistive_loop(cell, tmp_path, corner, low, high):
+    # 74 pA at tt and 230 pA at ff_hot: across 1 Gohm that is up to 0.23 V,
+    # far past the 5 mV of dc_error, so the open-loop benches use 1 GH.
+    figures = run_bench("gate", cell, tmp_path, deck=GATE_CURRENT, corner=CORNERS[corner],
+                        figures=("gate_pa",))
+    print(f"{corner}: {figures['gate_pa']:.1f} pA")
+    assert low < figures["gate_pa"] < high
 
 
 # ---- slew ------------------------------------------------------------------

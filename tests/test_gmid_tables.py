@@ -104,7 +104,7 @@ def test_table_point_matches_operating_point(tables, tmp_path, case):
     check_case(tables, tmp_path, case, CASES[case])
 
 
-@pytest.mark.xfail(strict=True, reason="VDS grid of 50 mV: gds 11 % high at the knee of "
+@pytest.mark.xfail(strict=True, reason="listed as domgm:miss:gmid_knee; VDS grid of 50 mV: gds 11 % high at the knee of "
                                        "L 0.13 um (VDS 0.125 V)")
 def test_table_point_at_the_knee_of_a_short_device(tables, tmp_path):
     check_case(tables, tmp_path, "nmos_knee", KNEE)

@@ -23,7 +23,7 @@ same from the work tree.
 |---|---|
 | `make` | netlists the schematic, draws the layout and runs `signoff run signoff/miller_ota.toml` |
 | `make test` | runs the pytest suite, then the same build and sign-off, and prints signoff/pending |
-| `domgm spec specs/halow_zif4.yaml` | checks a receiver spec, prints its baseband numbers and the derived op-amp specification, and writes build/spec/halow_zif4.json |
+| `domgm spec specs/halow_zif4.yaml` | checks a receiver spec, prints its baseband numbers and the derived op-amp specification, and writes build/spec/halow_zif4.json; the binding rows come from signoff/miller_ota.limits.toml of the work tree, or from the file given with `--limits` |
 | `domgm tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of cornerMOSlv, or reuses them from `${XDG_CACHE_HOME:-~/.cache}/domgm` |
 
 Other targets are `make tables`, `make netlist`, `make layout`, `make views`,
@@ -42,7 +42,7 @@ image; .ci/run installs the Python packages.
 | xschem | schematic and netlist |
 | Magic, KLayout | layout, GDS fix-up |
 | `signoff` | DRC, LVS, extraction and the specification over corners and mismatch |
-| Python 3.11 with numpy, PyYAML, jinja2, matplotlib, pytest | domgm and its tests |
+| Python 3.11 with numpy, PyYAML, jinja2, matplotlib; pytest and scipy for the tests | domgm and its tests |
 
 `signoff` is the project's sign-off. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is

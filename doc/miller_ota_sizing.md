@@ -115,65 +115,99 @@ predicted figures and the operating points at each corner.
 
     python3 -m domgm.handcalc design/miller_ota/sizing.json
 
-The table below sets each predicted figure beside two simulations. The
-schematic figures come from
-`signoff sim signoff/miller_ota.toml ac noise op --schematic` at the five
-corners of signoff/miller_ota.limits.toml, without parasitics. The extracted
-figures come from `signoff run signoff/miller_ota.toml` in CI on commit
-b98c3c6 (RC extraction of the Magic layout, spec/values.csv of that run).
+The table below sets each predicted figure beside two simulations at the
+seven corners of signoff/miller_ota.limits.toml. The schematic figures come
+from `signoff sim signoff/miller_ota.toml ac noise op psrr cmrr slew tia
+--schematic --samples 0`, and the extracted figures from `signoff run
+signoff/miller_ota.toml` (RC extraction of the Magic layout), both on commit
+aba127c. DC gain, UGB and phase margin are those of the unity-gain follower's
+loop gain, read by a loop probe at INN. The hand calculation knows only the
+five corners of its own sweeps and predicts the open-loop UGB and margin, so
+its rows leave the crossed corners blank.
 
-| Figure | Limit | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| DC gain (dB) | >= 50 | predicted | 54.13 | 55.71 | 52.84 | 55.41 | 52.47 |
-| | | schematic | 54.10 | 55.68 | 52.78 | 55.39 | 52.44 |
-| | | extracted | 53.81 | 55.36 | 52.51 | 55.07 | 52.18 |
-| UGB (MHz) | >= 40 | predicted | 80.1 | 121.3 | 63.5 | 106.8 | 64.6 |
-| | | schematic | 74.1 | 121.9 | 56.9 | 103.8 | 58.7 |
-| | | extracted | 71.0 | 112.3 | 54.5 | 99.0 | 56.2 |
-| phase margin (deg) | >= 55 | predicted | 85.0 | 97.0 | 85.1 | 85.1 | 70.8 |
-| | | schematic | 70.7 | 64.8 | 74.3 | 64.9 | 62.0 |
-| | | extracted | 67.1 | 60.9 | 71.1 | 60.9 | 59.6 |
-| noise (nV/sqrt(Hz)) | <= 10 | predicted | 6.52 | 5.45 | 7.58 | 5.32 | 7.39 |
-| | | schematic | 6.55 | 5.50 | 7.63 | 5.33 | 7.39 |
-| | | extracted | 6.57 | 5.52 | 7.65 | 5.35 | 7.41 |
-| supply current (uA) | <= 800 | predicted | 710 | 710 | 710 | 710 | 710 |
-| | | schematic | 722.2 | 715.4 | 718.8 | 728.2 | 729.0 |
-| | | extracted | 743.3 | 739.3 | 737.2 | 753.3 | 748.5 |
-| offset sigma, 40 samples (mV) | <= 2.5 | extracted | 0.308 | 0.313 | 0.301 | 0.316 | 0.302 |
+| Figure | Limit | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_cold_rc | ss_hot_rc |
+|---|---|---|---|---|---|---|---|---|---|
+| DC gain (dB) | >= 50 | predicted | 54.13 | 55.71 | 52.84 | 55.41 | 52.47 | | |
+| | | schematic | 54.10 | 55.68 | 52.78 | 55.39 | 52.44 | 55.39 | 52.78 |
+| | | extracted | 53.81 | 55.36 | 52.51 | 55.07 | 52.18 | 55.07 | 52.51 |
+| UGB (MHz) | >= 40 | predicted | 80.1 | 121.3 | 63.5 | 106.8 | 64.6 | | |
+| | | schematic | 72.9 | 117.2 | 56.1 | 101.1 | 57.8 | 121.9 | 50.2 |
+| | | extracted | 69.6 | 107.9 | 53.7 | 96.1 | 55.3 | 112.6 | 48.3 |
+| phase margin (deg) | >= 55 | predicted | 85.0 | 97.0 | 85.1 | 85.1 | 70.8 | | |
+| | | schematic | 67.3 | 61.0 | 71.3 | 60.9 | 59.0 | 53.2 | 68.0 |
+| | | extracted | 63.8 | 57.7 | 68.1 | 57.2 | 56.7 | 50.2 | 65.6 |
+| noise (nV/sqrt(Hz)) | <= 10 | predicted | 6.52 | 5.45 | 7.58 | 5.32 | 7.39 | | |
+| | | schematic | 6.55 | 5.50 | 7.63 | 5.33 | 7.39 | 5.33 | 7.63 |
+| | | extracted | 6.57 | 5.52 | 7.65 | 5.35 | 7.41 | 5.35 | 7.65 |
+| supply current (uA) | <= 800 | predicted | 710 | 710 | 710 | 710 | 710 | | |
+| | | schematic | 722.2 | 715.4 | 718.8 | 728.2 | 729.0 | 728.2 | 718.8 |
+| | | extracted | 743.3 | 739.3 | 737.2 | 753.3 | 748.5 | 753.3 | 737.2 |
+| offset sigma, 40 samples (mV) | <= 2.5 | extracted | 0.308 | 0.313 | 0.301 | 0.316 | 0.302 | | |
+
+The phase margin misses at ff_cold_rc, on the schematic (53.2 degrees) and
+after extraction (50.2 degrees). There the smaller Cc of cap_bcs lifts the
+unity-gain frequency to 112.6 MHz, nearer the non-dominant poles, while the
+margin at ff_cold is only 57.2 degrees to begin with. The open-loop bench of
+commit 8e0c79a, run on the same extraction, read 2.6 to 3.7 degrees more at
+every corner, because it leaves the input pair's gate capacitance (0.45 pF at
+tt) off OUT.
 
 The DC gain and noise agree within 0.1 dB and 1 % with the schematic. The
-pole-zero model overstates the phase margin by up to 32 degrees, because it
-treats the mirror pole as a clean doublet and neglects part of the capacitance
-at N1, so Cc and Rz were set from the simulation. Extraction costs 3 to 10 MHz
-of UGB and 2.4 to 4 degrees of margin.
+pole-zero model overstates the margin by up to 36 degrees, because it treats
+the mirror pole as a clean doublet, neglects part of the capacitance at N1 and
+leaves the gate capacitance of INN off OUT, so Cc and Rz were set from the
+simulation. Extraction costs 1.9 to 9.3 MHz of UGB and 2.3 to 3.7 degrees
+of margin.
 
-The extracted supply current is 20 to 25 uA above the schematic's. The
+The extracted supply current is 18 to 25 uA above the schematic's. The
 extracted M7 carries 545 uA at ff_cold against about 520 uA in the schematic,
 where it is one device of 100 fingers. The extraction writes every finger as a
 device of its own with its own junction areas. The row keeps 47 uA of margin.
 
-The stretch rows of the same CI run are listed below.
+The stretch rows of the same two runs are listed below, extracted figures
+first and schematic figures in parentheses where they differ in the first
+decimal.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| PSRR at 1 MHz (dB) | >= 40 | 64.9 | 65.1 | 62.2 | 67.9 | 64.6 |
-| CMRR at 1 MHz (dB) | >= 60 | 75.5 | 80.2 | 75.4 | 78.2 | 70.9 |
-| slew rate (V/us) | >= 30 | 35.0 | 34.4 | 28.9 | 42.6 | 35.1 |
-| DC error (mV) | <= 5 | 0.26 | 0.41 | 0.30 | 0.25 | 0.10 |
-| TIA error at DC (dB) | <= 0.1 | 0.192 | 0.153 | 0.231 | 0.157 | 0.239 |
-| TIA error at 2 MHz (dB) | <= 1.0 | 0.42 | 0.39 | 0.51 | 0.34 | 0.45 |
-| area (um2) | <= 15000 | 8393 | | | | |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_cold_rc | ss_hot_rc |
+|---|---|---|---|---|---|---|---|---|
+| PSRR from VDD at 1 MHz (dB) | >= 40 | 64.9 (66.4) | 65.1 (66.2) | 62.2 (63.9) | 67.9 (69.1) | 64.6 (66.4) | 67.9 (69.1) | 62.2 (63.9) |
+| PSRR from VSS at 1 MHz (dB) | >= 40 | 37.3 (37.5) | 37.9 (38.1) | 35.3 (35.4) | 39.8 (39.9) | 37.2 (37.3) | 39.8 (39.9) | 35.3 (35.4) |
+| CMRR at 1 MHz (dB) | >= 60 | 75.5 (67.5) | 80.2 (70.6) | 75.4 (66.6) | 78.2 (68.6) | 70.9 (64.0) | 78.2 (68.6) | 75.4 (66.6) |
+| slew rate, peak slope (V/us) | >= 30 | 50.6 (55.2) | 60.5 (66.7) | 42.9 (47.1) | 59.7 (64.9) | 43.0 (46.1) | 64.8 (71.1) | 38.9 (42.0) |
+| DC error (mV) | <= 5 | 0.26 (0.05) | 0.41 (0.22) | 0.30 (0.07) | 0.25 (0.04) | 0.10 (0.14) | 0.25 (0.04) | 0.30 (0.07) |
+| TIA error at DC (dB) | <= 0.1 | 0.192 | 0.153 | 0.231 | 0.157 | 0.239 | 0.157 | 0.231 |
+| TIA error at 2 MHz (dB) | <= 1.0 | 0.42 | 0.39 | 0.51 | 0.34 | 0.45 | 0.34 | 0.50 |
+| area (um2) | <= 15000 | 8393 | | | | | | |
 
-## 4 Known shortfalls
+## 4 Second estimates of the bench figures
+
+Each bench figure that the tightened specification introduced is held once
+to a second estimate at tt on the schematic, by tests/test_bench_circuit.py.
+The figures below are those of that test on commit aba127c.
+
+| Figure | Bench | Second estimate |
+|---|---|---|
+| phase margin | 67.26 degrees, follower loop probe | 67.24 degrees from the open-loop bench with the measured 0.453 pF of INN added to OUT (70.73 degrees without it) |
+| VSS rejection | 37.46 dB | 38.37 dB from 20 log10 of 1 + gm1/(j omega Cc) + (1/R_L + j omega C_L - gm1)/gm6 at the same operating point |
+| slew rate | 55.20 V/us, peak slope | 57.06 V/us from the tail current (197.6 uA) over Cc (3.464 pF) |
+
+Above the dominant pole Cc ties the gate of M6 to OUT, so M6 acts as a diode
+to VSS, and the follower passes VSS ripple divided only by about
+gm1/(2 pi f Cc). The peak slope lies 3 % under the tail current over Cc,
+because the tail node and the first stage's output take part of the tail
+current while the edge starts.
+
+## 5 Known shortfalls
+
+The phase margin misses at ff_cold_rc, as given in section 3. The sizing tool
+is to choose Cc and Rz with the crossed passive corners in its search.
+
+The VSS rejection misses its 40 dB at every corner (35.3 to 39.8 dB). Raising
+gm1/Cc would help only as far as the margin allows, so the fix belongs to the
+sizing, which can weigh a larger first-stage gm against the phase margin.
 
 The TIA error at DC misses its 0.1 dB at every corner. In the TIA the op-amp
 drives about 1.15 kohm (5 kohm parallel R_F plus the input network), where the
 second stage gives about 13 dB instead of 21 dB, so the op-amp's gain in the
 TIA is near 45 dB against the 48.4 dB that the loop-gain requirement asks. A
 low-voltage cascode mirror load would add about 10 dB to the first stage.
-
-The slew rate misses at ss 85 C by 1.1 V/us. The 20 % to 80 % time of the
-0.4 V step in inverting unity gain is set mostly by the loop bandwidth (UGB/2),
-not by the tail current over Cc (52 V/us at ss 85 C). A tail of 220 uA lifts
-the UGB at ss 85 C by about 10 % on the schematic but costs 6 degrees of margin
-at ss -40 C, which the extracted 60.9 degrees cannot spare.

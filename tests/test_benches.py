@@ -30,6 +30,7 @@ LINEAR = {
     "ota_vos":    0,
     "ota_acm":    0,
     "ota_kvdd":   0,
+    "ota_kvss":   0,
     "ota_icore":  500e-6,
     "ota_rnoise": 1e3,
 }
@@ -266,14 +267,17 @@ def test_offset_keeps_sign(tmp_path, vos):
 
 
 # ---- psrr ------------------------------------------------------------------
-@pytest.mark.parametrize("target", [39.5, 40.5])
-def test_psrr(tmp_path, target):
+# Unequal rejections in both orders, so each figure must read its own rail
+@pytest.mark.parametrize("vdd_db, vss_db", [(39.5, 60.0), (60.0, 39.5), (40.5, 45.0), (45.0, 40.5)])
+def test_psrr_of_each_rail(tmp_path, vdd_db, vss_db):
     loop = abs(1 + gain(1e4, 100e6, 1e6))
-    kvdd = loop * 10 ** (-target / 20)
-    figures = run_bench("psrr", CASES / "linear_ota.sp", tmp_path, linear(ota_kvdd=kvdd))
+    params = linear(ota_kvdd=loop * 10 ** (-vdd_db / 20), ota_kvss=loop * 10 ** (-vss_db / 20))
+    figures = run_bench("psrr", CASES / "linear_ota.sp", tmp_path, params)
 
-    assert figures["psrr_1mhz_db"] == pytest.approx(target, abs=0.01)
-    assert (figures["psrr_1mhz_db"] >= row("psrr_1mhz")["min"]) == (target > 40)
+    assert figures["psrr_1mhz_db"] == pytest.approx(vdd_db, abs=0.01)
+    assert figures["psrr_vss_1mhz_db"] == pytest.approx(vss_db, abs=0.01)
+    assert (figures["psrr_1mhz_db"] >= row("psrr_1mhz")["min"]) == (vdd_db > 40)
+    assert (figures["psrr_vss_1mhz_db"] >= row("psrr_vss_1mhz")["min"]) == (vss_db > 40)
 
 
 # ---- cmrr ------------------------------------------------------------------

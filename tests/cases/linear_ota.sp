@@ -9,6 +9,7 @@
 *   ota_vos      input offset (V), added to INP
 *   ota_acm      common-mode gain (V/V)
 *   ota_kvdd     gain from VDD to OUT (V/V)
+*   ota_kvss     gain from VSS to OUT (V/V)
 *   ota_icore    current from VDD to VSS besides the bias path (A)
 *   ota_rnoise   resistor in series with INN, the dominant input noise (ohm)
 *
@@ -32,5 +33,6 @@ R1     n1     VSS    {ota_a0 * 100}
 C1     n1     VSS    {10m / (twopi * ota_gbw)}
 
 * ---- output ----------------------------------------------------------------
-Bout   OUT    VSS    V = 0.4 + v(n1) + {ota_acm} * ((v(INP) + v(INN)) / 2 - 0.4) + {ota_kvdd} * (v(VDD) - 1.2)
+Bout   OUT    0      V = 0.4 + v(n1, VSS) + {ota_acm} * ((v(INP) + v(INN)) / 2 - 0.4)
++                     + {ota_kvdd} * (v(VDD) - 1.2) + {ota_kvss} * v(VSS)
 .ends miller_ota

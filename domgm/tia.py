@@ -4,6 +4,8 @@
 import math
 from dataclasses import dataclass
 
+from scipy.optimize import brentq
+
 # ---- next stage ------------------------------------------------------------
 NEXT_STAGE_RESISTANCE = 5e3
 NEXT_STAGE_CAPACITANCE = 2e-12
@@ -91,14 +93,15 @@ def transimpedance_error_db(network, a0, gbw, frequency):
 
 
 # ---- smallest passing value ------------------------------------------------
-def smallest(passes, low, high):
-    """Smallest x in [low, high] above which passes(x) holds on a log grid.
+def smallest(excess, low, high):
+    """Smallest x in [low, high] above which excess(x) <= 0 holds, on a log grid.
 
-    The grid finds the largest failing point first, so a pass followed by a
-    failure further up (peaking) is never taken as the answer.
+    excess is continuous and positive where x fails. The grid finds the
+    largest failing point first, so a pass followed by a failure further up
+    (peaking) is never taken, and brentq then finds the edge in that step.
     """
     grid = [low * (high / low) ** (index / (GRID_POINTS - 1)) for index in range(GRID_POINTS)]
-    results = [passes(value) for value in grid]
+    results = [excess(value) <= 0 for value in grid]
     if not results[-1]:
         return None
     failing = [index for index, passed in enumerate(results) if not passed]
@@ -106,13 +109,9 @@ def smallest(passes, low, high):
         return low
 
     below, above = grid[failing[-1]], grid[failing[-1] + 1]
-    for _ in range(BISECTIONS):
-        middle = math.sqrt(below * above)
-        if passes(middle):
-            above = middle
-        else:
-            below = middle
-    return above
+    if excess(above) == 0:
+        return above
+    return brentq(excess, below, above, xtol=1e-12 * above, rtol=1e-14, maxiter=BISECTIONS)
 
 
 # ---- op-amp requirement ----------------------------------------------------
@@ -139,17 +138,17 @@ def derive(network, edge_frequency, limit_dc_db, limit_edge_db):
         raise TiaError(f"the feedback factor at DC is {network.feedback_factor(0).real:.4g}, "
                        "so no A0 can close the loop")
 
-    def dc_passes(a0):
-        return transimpedance_error_db(network, a0, math.inf, 0) <= limit_dc_db
+    def dc_excess(a0):
+        return transimpedance_error_db(network, a0, math.inf, 0) - limit_dc_db
 
-    a0 = smallest(dc_passes, *A0_SEARCH)
+    a0 = smallest(dc_excess, *A0_SEARCH)
     if a0 is None:
         raise TiaError(f"no A0 up to {db(A0_SEARCH[1]):.0f} dB meets {limit_dc_db} dB at DC")
 
-    def edge_passes(gbw):
-        return transimpedance_error_db(network, a0, gbw, edge_frequency) <= limit_edge_db
+    def edge_excess(gbw):
+        return transimpedance_error_db(network, a0, gbw, edge_frequency) - limit_edge_db
 
-    gbw = smallest(edge_passes, *GBW_SEARCH)
+    gbw = smallest(edge_excess, *GBW_SEARCH)
     if gbw is None:
         reached = transimpedance_error_db(network, a0, GBW_SEARCH[1], edge_frequency)
         raise TiaError(f"with A0 = {db(a0):.2f} dB the error at {edge_frequency / 1e6:g} MHz "

@@ -58,24 +58,24 @@ def test_error_is_positive_for_loss_and_peaking():
 # ---- smallest passing value ------------------------------------------------
 def test_smallest_skips_a_passing_island():
     # passes below 10, fails from 10 to 100, passes from 100 up
-    def passes(value):
-        return value < 10 or value >= 100
+    def excess(value):
+        return -1.0 if value < 10 else 100 - value
 
-    assert tia.smallest(passes, 1, 1e4) == pytest.approx(100, rel=1e-9)
+    assert tia.smallest(excess, 1, 1e4) == pytest.approx(100, rel=1e-9)
 
 
 @pytest.mark.parametrize("edge", [3.0, 300.0])
 def test_smallest_threshold(edge):
-    assert tia.smallest(lambda value: value >= edge, 1, 1e4) == pytest.approx(edge, rel=1e-9)
+    assert tia.smallest(lambda value: edge - value, 1, 1e4) == pytest.approx(edge, rel=1e-9)
 
 
 def test_smallest_threshold_in_the_last_grid_step():
-    assert tia.smallest(lambda value: value >= 9900, 1, 1e4) == pytest.approx(9900, rel=1e-9)
+    assert tia.smallest(lambda value: 9900 - value, 1, 1e4) == pytest.approx(9900, rel=1e-9)
 
 
 def test_smallest_none_and_low():
-    assert tia.smallest(lambda value: False, 1, 1e4) is None
-    assert tia.smallest(lambda value: True, 1, 1e4) == 1
+    assert tia.smallest(lambda value: 1.0, 1, 1e4) is None
+    assert tia.smallest(lambda value: -1.0, 1, 1e4) == 1
 
 
 # ---- default spec ----------------------------------------------------------
@@ -268,7 +268,7 @@ def test_signoff_bench_at_derived_amplifier(tmp_path):
     # benches/tia.sp around the behavioural op-amp of tests/cases/linear_ota.sp
     requirement = load("halow_zif4").requirement
     params = {"vdd": 1.2, "ota_a0": requirement.a0, "ota_gbw": requirement.gbw, "ota_vos": 0,
-              "ota_acm": 0, "ota_kvdd": 0, "ota_icore": 500e-6, "ota_rnoise": 1e-3}
+              "ota_acm": 0, "ota_kvdd": 0, "ota_kvss": 0, "ota_icore": 500e-6, "ota_rnoise": 1e-3}
     figures = run_network(tmp_path, params, ROOT / "benches" / "tia.sp", CASES / "linear_ota.sp")
     print(f"benches/tia.sp: {figures['tia_error_dc_db']:.4f} dB at DC, "
           f"{figures['tia_error_edge_db']:.4f} dB at 2 MHz")

@@ -24,6 +24,26 @@ spec:
 tables:
 	$(PYTHON) -m domgm tables
 
+# ---- sizing ----------------------------------------------------------------
+# domgm size writes a fresh sizing beside the committed one, which signoff's
+# rebuilt check holds equal to it.
+SPEC   := specs/halow_zif4.yaml
+SIZED  := build/size/$(CELL)/sizing.json
+
+.PHONY: size gaincheck
+
+size: $(SIZED)
+
+$(SIZED): $(SPEC) signoff/$(CELL).limits.toml $(wildcard domgm/sizing/*.py) domgm/passives.py domgm/gmid/fingers.py domgm/gmid/lookup.py
+	$(PYTHON) -m domgm size $(SPEC) --out build/size
+
+# The DC-gain prediction check compares the model's gain for the committed
+# sizing with the schematic's at every corner.
+gaincheck: netlist
+	signoff sim signoff/$(CELL).toml ac --schematic --samples 0 --out build/gaincheck >build/gaincheck.log 2>&1 \
+	  || { tail -n 20 build/gaincheck.log; exit 1; }
+	$(PYTHON) -m domgm.sizing.gaincheck $(DESIGN)/sizing.json build/gaincheck/spec/values.csv
+
 # ---- schematic netlist -----------------------------------------------------
 .PHONY: schematic
 
@@ -65,7 +85,7 @@ build/views/$(CELL).sch build/views/$(CELL).sym &: $(DESIGN)/sizing.json domgm/s
 	$(PYTHON) -m domgm.schematic $(DESIGN)/sizing.json build/views
 
 # ---- sign-off --------------------------------------------------------------
-signoff: netlist layout views
+signoff: tables size netlist layout views gaincheck
 	signoff run signoff/$(CELL).toml
 
 # ---- tests -----------------------------------------------------------------
@@ -73,6 +93,7 @@ signoff: netlist layout views
 test:
 	@status=0; \
 	$(MAKE) --no-print-directory tables || status=1; \
+	$(MAKE) --no-print-directory size || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \

@@ -15,8 +15,8 @@ Ibias  ibias  0      10u
 Xdut   vcm inn out ibias vdd 0 miller_ota
 
 * The DC loop closes through an inductor rather than a large resistor. The
-* input pair's gate current, 74 pA at tt and 230 pA at ff_hot on the
-* schematic, would drop up to 0.23 V across 1 Gohm and move OUT off VCM.
+* input pair's gate current, 73 pA at tt and 191 pA at ff_hot on the
+* schematic, would drop up to 0.19 V across 1 Gohm and move OUT off VCM.
 Lfb    out    inn    1G
 Cin    inn    ain    1
 

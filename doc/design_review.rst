@@ -137,9 +137,9 @@ The table below lists the findings of the first review.
      - A 1 Gohm DC loop is broken by the PSP gate current of a large pair at
        ff 85 C.
      - The open-loop benches (noise, op, cmrr) close their DC loop through
-       1 GH and 1 F. The gate current of the pair is 74 pA at tt and 230 pA
-       at ff_hot on the schematic, 0.23 V across 1 Gohm. The ac bench is a
-       follower and prints dc_error_mv.
+       1 GH and 1 F. The gate current of the pair is 73 pA at tt and 191 pA
+       at ff_hot on the schematic of the tool's sizing, 0.19 V across
+       1 Gohm. The ac bench is a follower and prints dc_error_mv.
      - dc_error_mv at every corner in signoff.
      - yes
    * - B4

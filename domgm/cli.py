@@ -177,6 +177,23 @@ def command_tables(arguments):
     return 0
 
 
+def command_size(arguments):
+    from domgm.sizing import run
+
+    try:
+        path, broken, seconds = run.size(arguments.spec, arguments.limits, Path(arguments.out),
+                                         jobs=arguments.jobs)
+    except (receiver.SpecError, run.SizeError, run.search.SearchError) as error:
+        print(f"domgm size: {error}", file=sys.stderr)
+        return 1
+
+    print(f"wrote {path} and its views in {seconds:.1f} s")
+    if broken:
+        print("domgm size: the chosen design breaks " + "; ".join(broken), file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="domgm")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -196,6 +213,16 @@ def main(argv=None):
     tables_parser.add_argument("--cache", default=None,
                                help="cache folder (default: ${XDG_CACHE_HOME:-~/.cache}/domgm)")
     tables_parser.set_defaults(handler=command_tables)
+
+    size_parser = commands.add_parser(
+        "size", help="size miller_ota from the gm/ID tables over every corner")
+    size_parser.add_argument("spec", help="receiver spec (YAML)")
+    size_parser.add_argument("--limits", default=str(receiver.DEFAULT_LIMITS),
+                             help="limits file with the rows and corners")
+    size_parser.add_argument("--out", default="build/size", help="folder of CELL/sizing.json")
+    size_parser.add_argument("--jobs", type=process_count, default=None,
+                             help="parallel designs (default: the number of cores)")
+    size_parser.set_defaults(handler=command_size)
 
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)

@@ -11,12 +11,11 @@ NEXT_STAGE_RESISTANCE = 5e3
 NEXT_STAGE_CAPACITANCE = 2e-12
 
 # ---- A0 ceiling ------------------------------------------------------------
-# Largest A0 a two-stage Miller op-amp can give into the TIA load, until the
-# gm/ID tables replace it. The hand-sized first stage gives about 32 dB with a
-# simple mirror, and a low-voltage cascode mirror adds about 10 dB. The second
-# stage gives 13 to 17 dB into the 1.15 kohm of the default network, and the
-# low end is taken: 32 + 10 + 13 = 55 dB.
-A0_CEILING_DB = 55.0
+# Largest A0 that two stages can give into the TIA load. The sizing's grid
+# reaches 48.65 dB at the worst corner with a simple mirror load (search
+# a0_tia_best_db of design/miller_ota/sizing.json), and an ideal low-voltage
+# cascode would add at most 7.7 dB, so 56.3 dB, rounded down.
+A0_CEILING_DB = 56.3
 
 # ---- solver ----------------------------------------------------------------
 A0_SEARCH = (1.0, 1e9)

@@ -111,7 +111,7 @@ def test_table_point_at_the_knee_of_a_short_device(tables, tmp_path):
 
 
 def test_every_quantity_matches_at_a_grid_point(tables, tmp_path):
-    """All sixteen stored quantities against .op of the same 10 um device."""
+    """All seventeen stored quantities against .op of the same 10 um device."""
     device, corner, temperature, length, vgs, vds, vsb = ("sg13_lv_pmos", "mos_ss", 85, 0.35,
                                                           0.6, 0.5, 0.2)
     point = tables(device, corner, temperature).at(length, vgs, vds, vsb)
@@ -133,6 +133,7 @@ def test_every_quantity_matches_at_a_grid_point(tables, tmp_path):
         "ft":     value["fug"],
         "sid_w":  value["sid"] / 10,
         "sfl_w":  value["sfl"] / 10,
+        "cdg_w":  (value["cdg"] + value["cgdol"]) / 10,
     }
     for name, reference in expected.items():
         assert point[name] == pytest.approx(reference, rel=1e-4), name

@@ -80,7 +80,7 @@ REFUSED = [
     ("spec_two_paths.yaml",                  ["paths"], "harmonic shunt R_sh = 37.5 ohm"),
     ("spec_series_negative.yaml",            ["tia_feedback_ohm", "switch_ron_ohm"], "with the derived A0"),
     ("spec_series_negative_at_row.yaml",     ["tia_feedback_ohm"], "R_series = R_BB - R_F/(1 + A0) = -93.16 ohm"),
-    ("spec_a0_over_ceiling.yaml",            ["gain_error_dc_db", "tia_feedback_ohm"], "exceeds the 55 dB"),
+    ("spec_a0_over_ceiling.yaml",            ["gain_error_dc_db", "tia_feedback_ohm"], "exceeds the 56.3 dB"),
     ("spec_edge_unreachable.yaml",           ["gain_error_edge_db", "gain_error_dc_db"], "for any GBW"),
     ("spec_lif_4mhz.yaml",                   ["mode", "channel_bandwidth_mhz"], "lif only for 1 and 2 MHz"),
     ("spec_lif_without_if.yaml",             ["if_mhz"], "missing"),
@@ -119,9 +119,9 @@ def test_series_edge_is_tight():
 
 def test_ceiling_edge_is_tight():
     inside = spec.load(CASES / "spec_a0_under_ceiling.yaml", LIMITS)
-    assert 54.98 < inside.requirement.a0_db < 55
+    assert 56.28 < inside.requirement.a0_db < 56.3
     message = refusal(CASES / "spec_a0_over_ceiling.yaml")
-    assert "A0 = 55.00" in message
+    assert "A0 = 56.30" in message
 
 
 def test_two_paths_names_both_reasons():

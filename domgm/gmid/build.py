@@ -36,7 +36,7 @@ SPICEINIT_TAIL = "\nset num_threads=1\n"
 
 # PSP op-vars read from every point, in column order
 OPVARS = ("ids", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgs", "cgd", "cgsol", "cgdol",
-          "cdd", "cjd", "css", "cjs", "fug", "sid", "sfl")
+          "cdd", "cjd", "css", "cjs", "fug", "sid", "sfl", "cdg")
 
 # Stored quantities, per width where the unit says um
 QUANTITIES = {
@@ -56,6 +56,7 @@ QUANTITIES = {
     "ft":     ("Hz",          "fug"),
     "sid_w":  ("A^2/Hz/um",   "sid / W"),
     "sfl_w":  ("A^2/Hz/um",   "sfl / W, at 1 Hz"),
+    "cdg_w":  ("F/um",        "(cdg + cgdol) / W"),
 }
 
 ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
@@ -332,6 +333,7 @@ def derive(raw, grid, label):
         value["fug"],
         value["sid"] / width,
         value["sfl"] / width,
+        (value["cdg"] + value["cgdol"]) / width,
     ])
 
 

@@ -17,6 +17,6 @@ gain_range_db:          [24, 46]
 # ---- TIA -------------------------------------------------------------------
 tia_feedback_ohm:       1000
 filter_q:               0.25
-gain_error_dc_db:       0.0469
+gain_error_dc_db:       0.0404
 gain_error_edge_db:     1.0
 vcm_v:                  0.4

@@ -1,0 +1,127 @@
+# ----------------------------------------------------------------------------
+# run.py  domgm size: search, sizing.json and views
+# ----------------------------------------------------------------------------
+import json
+import os
+import tempfile
+import time
+from pathlib import Path
+
+from domgm import mismatch
+from domgm import passives as passive_values
+from domgm import schematic
+from domgm import spec as receiver
+from domgm.gmid import fingers
+from domgm.sizing import limits as limits_file
+from domgm.sizing import miller, search
+
+CELL = "miller_ota"
+
+# An ideal low-voltage cascode mirror would lift the first stage by 6.9 to
+# 7.7 dB over the corners. Its headroom fails, so it is not drawn, but the
+# larger figure bounds what two stages could give into the TIA load.
+CASCODE_ALLOWANCE_DB = 7.7
+PORTS = ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]
+
+
+class SizeError(RuntimeError):
+    pass
+
+
+class FingerCapacitances:
+    """Picklable capacitance correction for the worker processes."""
+
+    def __init__(self, correction):
+        self.correction = correction
+
+    def __call__(self, model, point, count, temperature):
+        return self.correction.apply(point, model, count, temperature)
+
+
+class PairOffset:
+    """Offset sigma of the pair and its mirror load from the Pelgrom coefficients."""
+
+    def __init__(self, pelgrom):
+        self.pelgrom = pelgrom
+
+    def __call__(self, design, op):
+        pair, load = op.points["M1"], op.points["M3"]
+        gm_pair = pair["gm_w"] * design.width(design.pair_fingers)
+        gm_load = load["gm_w"] * design.width(design.load_fingers)
+        try:
+            return mismatch.offset_sigma(
+                self.pelgrom,
+                (miller.PMOS, design.pair_fingers, design.pair_length, pair["gm_id"]),
+                (miller.NMOS, design.load_fingers, design.load_length, load["gm_id"]),
+                gm_pair, gm_load)
+        except mismatch.MismatchError as error:
+            raise miller.ModelError(f"{op.corner.name}: offset: {error}") from None
+
+
+def context(spec_path, limits_path):
+    loaded = receiver.load(spec_path, limits_path)
+    rows, corners = limits_file.read(limits_path)
+    missing = [name for name in search.BINDING + search.FURTHER if name not in rows]
+    if missing:
+        raise SizeError(f"{limits_path}: no row {', '.join(missing)}")
+    return loaded, search.Context(rows, corners, passive_values.load(),
+                                  correction=FingerCapacitances(fingers.load()),
+                                  offset=PairOffset(mismatch.load()), tia=loaded.network)
+
+
+# ---- sizing.json -----------------------------------------------------------
+def sizing_record(loaded, best, results, spec_path):
+    design = best.design
+    devices = [{"name": name, "model": model, "role": role, "l_um": length, "fingers": count,
+                "d": drain, "g": gate, "s": source, "b": bulk}
+               for name, model, role, length, count, drain, gate, source, bulk in design.devices()]
+    return {
+        "cell": CELL,
+        "source": f"domgm size {spec_path}",
+        "finger_width_um": int(miller.FINGER_WIDTH),
+        "ports": PORTS,
+        "devices": devices,
+        "rz": {"name": "RZ", "model": "rppd", "w_um": design.rz_width, "l_um": design.rz_length,
+               "bends": 0, "plus": "CC_A", "minus": "CC_B", "bulk": "VSS"},
+        "cc": {"name": "CC", "model": "cap_cmim", "w_um": design.cc_side, "l_um": design.cc_side,
+               "top": "CC_B", "bottom": "OUT"},
+        "targets": {
+            "a0_tia_db": round(loaded.requirement.a0_db, 3),
+            "gbw_mhz": round(loaded.requirement.gbw / 1e6, 3),
+            "tia_load_ohm": round(loaded.requirement.load_dc, 1),
+        },
+        "search": {
+            "grid": {name: list(axis) for name, axis in search.GRID},
+            "cc_side_um": [search.CC_SIDES[0], search.CC_SIDES[-1]],
+            "rz_length_um": [search.RZ_LENGTHS[0], search.RZ_LENGTHS[-1]],
+            "designs": len(results),
+            "feasible": sum(result.feasible for result in results),
+            "a0_tia_best_db": round(max(result.a0_tia_db for result in results), 3),
+            "cascode_allowance_db": CASCODE_ALLOWANCE_DB,
+        },
+        "margins": {name: round(float(value), 4) for name, value in best.figures.get("margins", {}).items()},
+        "predicted": best.figures.get("corners", {}),
+        "broken_rules": list(best.broken),
+    }
+
+
+def write_json(record, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
+    os.chmod(temporary, 0o644)
+    with os.fdopen(handle, "w") as stream:
+        json.dump(record, stream, indent=2, default=float)
+        stream.write("\n")
+    os.replace(temporary, path)
+
+
+def size(spec_path, limits_path, out_dir, jobs=None):
+    """Search, write sizing.json and the views; returns (path, broken rules, seconds)."""
+    start = time.monotonic()
+    loaded, ctx = context(spec_path, limits_path)
+    best, results = search.search(ctx, jobs=jobs)
+    folder = Path(out_dir) / CELL
+    path = folder / "sizing.json"
+    write_json(sizing_record(loaded, best, results, spec_path), path)
+    schematic.write_views(path, folder)
+    return path, best.broken, time.monotonic() - start

@@ -9,7 +9,8 @@ sg13_lv_pmos), rppd resistors and cap_cmim capacitors.
 
 The first block is `miller_ota`, a two-stage Miller op-amp with a PMOS input
 pair, an NMOS mirror load, an NMOS common-source output stage and Rz-Cc
-compensation. Its sizes are kept in design/miller_ota/sizing.json, from which
+compensation. Its sizes are chosen by `domgm size` from gm/ID tables that
+domgm builds with ngspice, and kept in design/miller_ota/sizing.json, from which
 the schematic and the Magic layout are drawn. The specification it is signed
 off against is signoff/miller_ota.limits.toml.
 
@@ -21,15 +22,20 @@ same from the work tree.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematic, draws the layout and runs `signoff run signoff/miller_ota.toml` |
-| `make test` | runs the pytest suite, then the same build and sign-off, and prints signoff/pending |
+| `make` | builds the tables, sizes the op-amp, netlists the schematic, draws the layout, runs the DC-gain prediction check and runs `signoff run signoff/miller_ota.toml` |
+| `make test` | builds the tables, sizes, runs the pytest suite, then the same build and sign-off, and prints signoff/pending |
 | `domgm spec specs/halow_zif4.yaml` | checks a receiver spec, prints its baseband numbers and the derived op-amp specification, and writes build/spec/halow_zif4.json; the binding rows come from signoff/miller_ota.limits.toml of the work tree, or from the file given with `--limits` |
 | `domgm tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of cornerMOSlv, or reuses them from `${XDG_CACHE_HOME:-~/.cache}/domgm` |
+| `domgm size specs/halow_zif4.yaml` | sizes miller_ota from the tables over every corner and writes build/size/miller_ota/sizing.json with its schematic and symbol; exits non-zero, after writing them, when the chosen design breaks a rule |
 
-Other targets are `make tables`, `make netlist`, `make layout`, `make views`,
-`make schematic` and `make spec`. `python3 -m domgm.handcalc` repeats the hand
-calculation of doc/miller_ota_sizing.md, and `python3 -m domgm.gmid.plot`
-redraws the gm/ID plots of doc/gmid_tables.md.
+Other targets are `make tables`, `make size`, `make gaincheck`, `make netlist`,
+`make layout`, `make views`, `make schematic` and `make spec`. The committed
+design/miller_ota/sizing.json is the output of `make size`, copied from
+build/size/miller_ota/, and signoff holds the two equal. `python3 -m
+domgm.gmid.plot` redraws the gm/ID plots of doc/gmid_tables.md. The sizing also
+measures, and caches beside the tables, the rppd and cap_cmim values at every
+corner (`python3 -m domgm.passives`), the capacitance change with finger count
+and the Pelgrom coefficients of both devices.
 
 ## 2 Tools
 
@@ -42,7 +48,7 @@ image; .ci/run installs the Python packages.
 | xschem | schematic and netlist |
 | Magic, KLayout | layout, GDS fix-up |
 | `signoff` | DRC, LVS, extraction and the specification over corners and mismatch |
-| Python 3.11 with numpy, PyYAML, jinja2, matplotlib; pytest and scipy for the tests | domgm and its tests |
+| Python 3.11 with numpy, scipy, PyYAML, jinja2, matplotlib; pytest for the tests | domgm and its tests |
 
 `signoff` is the project's sign-off. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is

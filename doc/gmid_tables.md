@@ -53,9 +53,13 @@ number of 5 um fingers.
 | ft     | Hz        | fug                           |
 | sid_w  | A^2/Hz/um | sid / W                       |
 | sfl_w  | A^2/Hz/um | sfl / W, at 1 Hz              |
+| cdg_w  | F/um      | (cdg + cgdol) / W             |
 
-PSP's own cgd, cdd, cgs and css are intrinsic only, so the overlap and junction
-parts are added as shown. The junction areas are those of a two-finger device,
+PSP's own cgd, cdd, cgs, css and cdg are intrinsic only, so the overlap and
+junction parts are added as shown. cdg_w is the drain's charge response to the
+gate. In saturation it is far above cgd_w (0.76 pF against 3 fF intrinsic for
+a 30-finger sg13_lv_nmos at L = 2 um), and the sizing model needs it for the
+right-half-plane zero near gm/cdg. The junction areas are those of a two-finger device,
 whose drain is shared, so cjd_w and cjs_w differ for an odd finger count. PSP
 has no ft op-var, and fug equals gm / (2 pi cgg_w W) with both overlaps.
 
@@ -64,7 +68,7 @@ has no ft op-var, and fug equals gm / (2 pi cgg_w W) with both overlaps.
 The tables are float32 arrays (quantity, L, VSB, VDS, VGS) in
 `${XDG_CACHE_HOME:-$HOME/.cache}/domgm/<key>/`, one `.npy` file per device,
 corner and temperature, with a `manifest.json` holding the grid, the model
-digests and the build figures. They take 427 MB. The key is the SHA-256 of the
+digests and the build figures. They take 454 MB. The key is the SHA-256 of the
 contents of cornerMOSlv.lib, sg13g2_moslv_mod.lib, sg13g2_moslv_parm.lib and
 psp103.osdi, the sweep definition, the deck, the source of
 domgm/gmid/build.py and the domgm version. A changed model file or build step

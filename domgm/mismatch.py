@@ -34,18 +34,26 @@ What is measured here
 
     Each pair's dVGS over the gm/ID points is split as dVT + c / (gm/ID), c being the
     relative current-factor mismatch. Over the pairs this gives the variances of dVT
-    and c and their covariance, scaled to one um^2 by W L:
-        A_VT^2              = W L var(dVT)                 constant per device
-        A_beta(L)^2         = W L var(c)
-                            = A_beta^2 + 2 sdl^2 Wf / L + 2 sdw^2 L / Wf
-    the last two terms being the per-finger draws of l and w (Wf = 5 um), which an
-    area law alone does not hold. Then
-        sigma(dVGS)^2 = (A_VT^2 + 2 C / (gm/ID) + A_beta(L)^2 / (gm/ID)^2) / (W L)
-    with C = W L cov(dVT, c), kept as measured in the mean over the fit cases.
+    and c, scaled to one um^2 by the area W L = 5 um x fingers x L:
+        A_VT^2       = W L var(dVT)                        one constant per device
+        A_beta(L)^2  = W L var(c)
+                     = A_beta^2 + 2 sdl^2 Wf / L + 2 sdw^2 L / Wf
+    the last two terms being the per-finger draws of l and w (Wf = 5 um), which an area
+    law alone does not hold: sdl and sdw are effective one-sigma edge draws, near the
+    kit's dl_mm and dw_mm. Then
+        sigma(dVGS)^2 = (A_VT^2 + A_beta(L)^2 / (gm/ID)^2) / (W L)
+    The covariance of dVT and c is recorded per case; it is small (a correlation of
+    0.2 at most, at the shortest L) and stays out of the form.
+
+    The schematic netlist writes a device as one instance w=5F u ng=F instead, which
+    draws l and w once for all its fingers: at L = 0.5 um and gm/ID 18 a pair of such
+    40-finger PMOS devices spreads about 17 % more than the extracted pair measured
+    here. signoff samples the extracted netlist.
 """
 import hashlib
 import json
 import math
+import numbers
 import os
 import re
 import shutil
@@ -157,7 +165,7 @@ def model_digests(kit=None):
     return digests
 
 
-def key(plan=PLAN, kit=None):
+def pelgrom_key(plan=PLAN, kit=None):
     record = {
         "domgm": domgm.__version__,
         "code": hashlib.sha256(Path(__file__).read_bytes()).hexdigest(),
@@ -168,10 +176,6 @@ def key(plan=PLAN, kit=None):
     }
     text = json.dumps(record, sort_keys=True, separators=(",", ":"))
     return hashlib.sha256(text.encode()).hexdigest()
-
-
-def cache_file(plan=PLAN, kit=None, cache=None):
-    return build.cache_root(cache) / f"pelgrom_{key(plan, kit)}.json"
 
 
 # ---- deck ------------------------------------------------------------------
@@ -197,7 +201,7 @@ wrdata pairs.txt {saves}
 def columns(case, plan):
     """Saved vectors: the nominal finger's current, gm and ids, then each device's current."""
     nominal = f"@n.xn.n{case.device}"
-    return ([f"i(vn)", f"{nominal}[gm]", f"{nominal}[ids]"]
+    return (["i(vn)", f"{nominal}[gm]", f"{nominal}[ids]"]
             + [f"i(vd{pair}{side})" for pair in range(plan.pairs) for side in "ab"])
 
 
@@ -250,8 +254,8 @@ def parse(text, case, plan=PLAN):
     current = np.abs(rows[:, 1])
     gm_id = np.abs(rows[:, 2]) / np.maximum(np.abs(rows[:, 3]), 1e-30)
     devices = np.abs(rows[:, 4:])
-    if np.any(devices <= 0) or np.any(current <= 0) or np.any(np.diff(np.log(devices), axis=0) <= 0):
-        raise MismatchError(f"{label}: drain current is not positive and rising over the sweep")
+    if np.any(devices <= 0) or np.any(current <= 0):
+        raise MismatchError(f"{label}: a drain current is zero")
     return gate, current, gm_id, devices
 
 
@@ -261,10 +265,10 @@ def invert(gate, log_current, target):
     below = np.sum(log_current < target, axis=0) - 1
     if np.any(below < 0) or np.any(below >= len(gate) - 1):
         raise MismatchError("target current outside the sweep")
-    columns_ = np.arange(log_current.shape[1])
+    column = np.arange(log_current.shape[1])
     step = gate[below + 1] - gate[below]
-    y0, y1 = log_current[below, columns_], log_current[below + 1, columns_]
-    m0, m1 = slope[below, columns_] * step, slope[below + 1, columns_] * step
+    y0, y1 = log_current[below, column], log_current[below + 1, column]
+    m0, m1 = slope[below, column] * step, slope[below + 1, column] * step
     u = (target - y0) / (y1 - y0)
     for _ in range(8):
         u2, u3 = u * u, u * u * u
@@ -281,6 +285,9 @@ def analyse(gate, current, gm_id, devices, case, plan=PLAN):
     label = f"case {case.name}"
     peak = int(np.argmax(gm_id))
     branch_gate, branch_gmid = gate[peak:], gm_id[peak:]
+    if np.any(np.diff(np.log(devices[peak:]), axis=0) <= 0):
+        raise MismatchError(f"{label}: a drain current does not rise with |VGS| above "
+                            f"{gate[peak]:.3g} V")
     points = []
     for target in plan.gm_id:
         if not branch_gmid[-1] <= target <= branch_gmid[0]:
@@ -290,11 +297,11 @@ def analyse(gate, current, gm_id, devices, case, plan=PLAN):
         vgs = float(np.interp(-target, -branch_gmid, branch_gate))
         nominal = float(np.exp(invert_value(gate, np.log(current), vgs)))
         points.append((target, vgs, nominal))
-    log_devices = np.log(devices)
+    log_devices = np.log(devices[peak:])
     dvgs = np.empty((plan.pairs, len(points)))
     for index, (target, vgs, nominal) in enumerate(points):
         try:
-            found = invert(gate, log_devices, math.log(nominal * case.fingers))
+            found = invert(branch_gate, log_devices, math.log(nominal * case.fingers))
         except MismatchError:
             raise MismatchError(f"{label}: a device misses the current of gm/ID {target:g} "
                                 f"inside the sweep") from None
@@ -364,7 +371,10 @@ def run_case(case, plan, kit, workroot):
     output = folder / "pairs.txt"
     if not output.is_file():
         raise MismatchError(f"case {case.name} wrote no pairs.txt, see {folder}/pairs.log")
-    statistics = analyse(*parse(output.read_text(), case, plan), case, plan)
+    try:
+        statistics = analyse(*parse(output.read_text(), case, plan), case, plan)
+    except MismatchError as error:
+        raise MismatchError(f"{error}; see {output}") from None
     shutil.rmtree(folder)
     return statistics, time.perf_counter() - started
 
@@ -375,27 +385,30 @@ def measure(plan=PLAN, kit=None, jobs=JOBS):
     processes = max(1, min(jobs or 1, len(cases)))
     workroot = Path(tempfile.mkdtemp(prefix="domgm_mismatch_"))
     results = {}
-    try:
-        with ProcessPoolExecutor(max_workers=processes) as pool:
-            # the largest decks first, so that no long one starts last
-            order = sorted(cases, key=lambda case: -case.fingers)
-            futures = {pool.submit(run_case, case, plan, kit, workroot): case for case in order}
-            for future in as_completed(futures):
-                case = futures[future]
-                error = future.exception()
-                if error is not None:
-                    pool.shutdown(wait=True, cancel_futures=True)
-                    if isinstance(error, MismatchError):
-                        raise error
-                    raise MismatchError(f"case {case.name} failed: {error}") from error
-                statistics, seconds = future.result()
-                results[case] = dict(statistics, seconds=seconds)
-    finally:
-        shutil.rmtree(workroot, ignore_errors=True)
+    with ProcessPoolExecutor(max_workers=processes) as pool:
+        # the largest decks first, so that no long one starts last
+        order = sorted(cases, key=lambda case: -case.fingers)
+        futures = {pool.submit(run_case, case, plan, kit, workroot): case for case in order}
+        for future in as_completed(futures):
+            case = futures[future]
+            error = future.exception()
+            if error is not None:
+                pool.shutdown(wait=True, cancel_futures=True)
+                if isinstance(error, MismatchError):
+                    raise error
+                raise MismatchError(f"case {case.name} failed: {error}") from error
+            statistics, seconds = future.result()
+            results[case] = dict(statistics, seconds=seconds)
+    shutil.rmtree(workroot, ignore_errors=True)
     return [results[case] for case in cases]
 
 
 # ---- fit -------------------------------------------------------------------
+# Above the highest measured point the 1/(gm/ID) term only shrinks, and the form holds to
+# first order into weak inversion, whose gm/ID stays below about 41 even at -40 C.
+GM_ID_CEILING = 42.0
+
+
 def _nonnegative_fit(basis, values, weights):
     """Least squares of values on the basis columns with every coefficient >= 0."""
     best = None
@@ -447,11 +460,6 @@ def fit(statistics, plan=PLAN):
     return coefficients
 
 
-# Above the highest measured point the 1/(gm/ID) term only shrinks, and the form holds to
-# first order into weak inversion, whose gm/ID stays below about 41 even at -40 C.
-GM_ID_CEILING = 42.0
-
-
 # ---- coefficients ----------------------------------------------------------
 @dataclass(frozen=True)
 class Pelgrom:
@@ -483,15 +491,15 @@ class Pelgrom:
     def sigma_vgs(self, device, fingers, length_um, gm_id):
         """Sigma in V of the gate-voltage difference of two such devices at equal current."""
         row = self._device(device)
-        if isinstance(fingers, bool) or not isinstance(fingers, (int, np.integer)) or fingers < 1:
+        if isinstance(fingers, bool) or not isinstance(fingers, numbers.Integral) or fingers < 1:
             raise MismatchError(f"{device}: fingers must be a whole number of 1 or more, "
                                 f"not {fingers!r}")
         low, high = row["lengths_um"]
-        if not (isinstance(length_um, (int, float)) and low - 1e-9 <= length_um <= high + 1e-9):
+        if not (isinstance(length_um, numbers.Real) and low - 1e-9 <= length_um <= high + 1e-9):
             raise MismatchError(f"{device}: L {length_um!r} um is outside the measured lengths "
                                 f"({low:g} to {high:g} um)")
         low, high = row["gm_id"]
-        if not (isinstance(gm_id, (int, float)) and low - 1e-9 <= gm_id <= high):
+        if not (isinstance(gm_id, numbers.Real) and low - 1e-9 <= gm_id <= high):
             raise MismatchError(f"{device}: gm/ID {gm_id!r} is outside {low:g} to {high:g}")
         area = row["finger_width_um"] * fingers * length_um
         avt = row["a_vt_mv_um"] / 1e3
@@ -509,7 +517,7 @@ def offset_sigma(pelgrom, pair, load, gm_pair, gm_load):
             raise MismatchError(f"{name} must be (device, fingers, length_um, gm_id), "
                                 f"not {value!r}")
     for name, value in (("gm_pair", gm_pair), ("gm_load", gm_load)):
-        if not isinstance(value, (int, float)) or not value > 0 or not math.isfinite(value):
+        if not isinstance(value, numbers.Real) or not value > 0 or not math.isfinite(value):
             raise MismatchError(f"{name} must be a positive transconductance, not {value!r}")
     sigma_pair = pelgrom.sigma_vgs(*pair)
     sigma_load = pelgrom.sigma_vgs(*load)
@@ -534,17 +542,18 @@ def _write_atomically(path, text):
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
+        os.chmod(staging, 0o644)
         os.replace(staging, path)
     except BaseException:
         Path(staging).unlink(missing_ok=True)
         raise
 
 
-def _read(path, key_):
+def _read(path, key):
     try:
         record = json.loads(path.read_text())
         coefficients = record["coefficients"]
-        if record["key"] != key_ or sorted(coefficients) != sorted(DEVICES):
+        if record["key"] != key or sorted(coefficients) != sorted(DEVICES):
             raise ValueError
         for row in coefficients.values():
             for name in ("a_vt_mv_um", "a_beta_pct_um", "sigma_dl_nm", "sigma_dw_nm",
@@ -554,25 +563,25 @@ def _read(path, key_):
             low, high = row["gm_id"]
     except (OSError, ValueError, KeyError, TypeError):
         raise MismatchError(f"unreadable {path}; remove it to measure again") from None
-    return Pelgrom(key_, path, coefficients, False, record)
+    return Pelgrom(key, path, coefficients, False, record)
 
 
 def load(kit=None, cache=None, plan=PLAN, jobs=JOBS):
     """The coefficients of the kit's models, measured here when the cache lacks them."""
     started = time.perf_counter()
-    key_ = key(plan, kit)
-    path = build.cache_root(cache) / f"pelgrom_{key_}.json"
+    key = pelgrom_key(plan, kit)
+    path = build.cache_root(cache) / f"pelgrom_{key}.json"
     if path.is_file():
-        return _read(path, key_)
+        return _read(path, key)
     digests = model_digests(kit)
     statistics = measure(plan, kit, jobs)
     coefficients = fit(statistics, plan)
     if model_digests(kit) != digests:
         raise MismatchError("a model file changed during the measurement")
-    pelgrom = Pelgrom(key_, path, coefficients, True)
+    pelgrom = Pelgrom(key, path, coefficients, True)
     checks = _checks(pelgrom, statistics)
     record = {
-        "key": key_,
+        "key": key,
         "command": "python3 -m domgm.mismatch",
         "domgm": domgm.__version__,
         "kit": str(build.kit_root(kit)),
@@ -587,7 +596,7 @@ def load(kit=None, cache=None, plan=PLAN, jobs=JOBS):
         "seconds": time.perf_counter() - started,
     }
     _write_atomically(path, json.dumps(record, indent=1) + "\n")
-    return Pelgrom(key_, path, coefficients, True, record)
+    return Pelgrom(key, path, coefficients, True, record)
 
 
 # ---- report ----------------------------------------------------------------
@@ -595,7 +604,8 @@ def main():
     pelgrom = load()
     print(f"{'built' if pelgrom.built else 'reused'} {pelgrom.path}")
     for device, row in pelgrom.coefficients.items():
-        print(f"{device}: A_VT {row['a_vt_mv_um']:.3f} mV um, A_beta {row['a_beta_pct_um']:.3f} % um, "
+        print(f"{device}: A_VT {row['a_vt_mv_um']:.3f} mV um, "
+              f"A_beta {row['a_beta_pct_um']:.3f} % um, "
               f"sdl {row['sigma_dl_nm']:.2f} nm, sdw {row['sigma_dw_nm']:.2f} nm; "
               f"A_beta(0.5 um) {pelgrom.a_beta(device, 0.5):.3f}, "
               f"A_beta(3 um) {pelgrom.a_beta(device, 3.0):.3f} % um")

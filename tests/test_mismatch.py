@@ -201,7 +201,7 @@ def test_offset_needs_positive_transconductances(pelgrom, gm_pair, gm_load):
 def test_cache_is_reused_and_named_by_the_key(pelgrom, tmp_path):
     again = mismatch.load(kit=KIT)
     assert not again.built and again.coefficients == pelgrom.coefficients
-    assert again.path.name == f"pelgrom_{mismatch.key(kit=KIT)}.json"
+    assert again.path.name == f"pelgrom_{mismatch.pelgrom_key(kit=KIT)}.json"
     assert again.path.parent == build.cache_root()
     assert not [path for path in again.path.parent.iterdir() if path.name.startswith(".pelgrom_")]
     record = json.loads(again.path.read_text())
@@ -210,20 +210,21 @@ def test_cache_is_reused_and_named_by_the_key(pelgrom, tmp_path):
 
 
 def test_unchanged_files_give_the_same_key(tmp_path):
-    assert mismatch.key(kit=copy_kit(tmp_path)) == mismatch.key(kit=KIT)
+    assert mismatch.pelgrom_key(kit=copy_kit(tmp_path)) == mismatch.pelgrom_key(kit=KIT)
 
 
 @pytest.mark.parametrize("relative", mismatch.MODEL_FILES)
 def test_changed_model_file_gives_a_new_key(tmp_path, relative):
     kit = copy_kit(tmp_path)
-    before = mismatch.key(kit=kit)
+    before = mismatch.pelgrom_key(kit=kit)
     with open(kit / relative, "ab") as stream:
         stream.write(b"\n* changed\n")
-    assert mismatch.key(kit=kit) != before
+    assert mismatch.pelgrom_key(kit=kit) != before
 
 
 def test_changed_plan_gives_a_new_key():
-    assert mismatch.key(dataclasses.replace(mismatch.PLAN, pairs=100), KIT) != mismatch.key(kit=KIT)
+    fewer = dataclasses.replace(mismatch.PLAN, pairs=100)
+    assert mismatch.pelgrom_key(fewer, KIT) != mismatch.pelgrom_key(kit=KIT)
 
 
 @pytest.mark.parametrize("relative", mismatch.MODEL_FILES)
@@ -236,7 +237,7 @@ def test_missing_model_file_fails_naming_it(tmp_path, relative):
 
 
 def test_unreadable_cache_file_fails(tmp_path):
-    path = tmp_path / "cache" / f"pelgrom_{mismatch.key(kit=KIT)}.json"
+    path = tmp_path / "cache" / f"pelgrom_{mismatch.pelgrom_key(kit=KIT)}.json"
     path.parent.mkdir()
     path.write_text("{not json")
     with pytest.raises(mismatch.MismatchError, match="unreadable .*remove it"):

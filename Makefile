@@ -38,11 +38,15 @@ $(SIZED): $(SPEC) signoff/$(CELL).limits.toml $(wildcard domgm/sizing/*.py) domg
 	$(PYTHON) -m domgm size $(SPEC) --out build/size
 
 # The DC-gain prediction check compares the model's gain for the committed
-# sizing with the schematic's at every corner.
+# sizing with the schematic's at every corner. The figures are copied out of
+# signoff's run folder, because a fault's copy of the project leaves the
+# inside of such a folder behind.
 gaincheck: netlist
-	signoff sim signoff/$(CELL).toml ac --schematic --samples 0 --out build/gaincheck >build/gaincheck.log 2>&1 \
-	  || { tail -n 20 build/gaincheck.log; exit 1; }
-	$(PYTHON) -m domgm.sizing.gaincheck $(DESIGN)/sizing.json build/gaincheck/spec/values.csv
+	@mkdir -p build/gaincheck
+	signoff sim signoff/$(CELL).toml ac --schematic --samples 0 --out build/gaincheck/sim >build/gaincheck/sim.log 2>&1 \
+	  || { tail -n 20 build/gaincheck/sim.log; exit 1; }
+	cp build/gaincheck/sim/spec/values.csv build/gaincheck/values.csv
+	$(PYTHON) -m domgm.sizing.gaincheck $(DESIGN)/sizing.json build/gaincheck/values.csv
 
 # ---- schematic netlist -----------------------------------------------------
 .PHONY: schematic

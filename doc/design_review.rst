@@ -36,9 +36,9 @@ The table below lists the findings of the first review.
      - PMOS input pair at VCM 0.4 V; every device kept at VDS of at least
        Vdsat + 50 mV at every corner; slew measured in the follower with the
        input stepped between 0.2 and 0.6 V, inside the pair's input range.
-     - Tail headroom printed by ``python3 -m domgm.handcalc`` at every
-       corner; signoff rows at ss_cold; a sizing test of the headroom rule.
-     - partly (no sizing tool yet)
+     - The sizing's headroom rule at every corner, with a test that a starved
+       tail is refused (tests/test_sizing.py); signoff rows at ss_cold.
+     - yes
    * - O2
      - high
      - The edge GBW rule treated an imaginary loop gain as real and asked 4.2
@@ -86,8 +86,10 @@ The table below lists the findings of the first review.
        crashed instead of being caught.
      - The sizing always writes sizing.json with predictions and broken
        rules, renders, and only then exits non-zero.
-     - The pmos_table_for_nmos fault; a pytest on the patched sizing.
-     - no (sizing tool not written)
+     - The pmos_table_for_nmos fault, caught by the DC-gain prediction check
+       (python3 -m domgm.sizing.gaincheck); a pytest that a broken rule still
+       writes sizing.json and the views (tests/test_sizing.py).
+     - yes
    * - L3
      - medium
      - Allowed spec values gave a negative R_series, a harmonic shunt below
@@ -122,8 +124,9 @@ The table below lists the findings of the first review.
        five corners; PMOS input pair with a long NMOS load.
      - Predictions of A0, UGB and PM against ngspice at every corner, then
        signoff's rows.
-     - partly (hand calculation against the benches in
-       doc/miller_ota_sizing.md; no sizing tool yet)
+     - yes (domgm size; the DC-gain check at seven corners, the tt
+       comparison of tests/test_sizing.py, the table of
+       doc/miller_ota_sizing.md)
    * - B2
      - high
      - A 1.12 um bias diode mirrored 50:1 gave 820 uA of supply current at
@@ -147,7 +150,8 @@ The table below lists the findings of the first review.
      - The noise formula used the NMOS thermal factor for the PMOS load.
      - Each device's own sid and sfl at its operating point.
      - The 1.5-times prediction check and the results table's error.
-     - no (hand calculation uses sid and sfl, no check yet)
+     - partly (the model's noise is held within 2 % of ngspice at tt in
+       tests/test_sizing.py; the check over both topologies is not written)
    * - B5
      - medium
      - Tail headroom failed at ss -40 C; same cause as O1.
@@ -208,8 +212,8 @@ simulated for them by the reviewers.
 
 The six cases below came from a review of the built miller_ota at commit
 8e0c79a (schematic, benches, layout, extraction and documents). The figures
-of the present design are those of the signoff run of commit aba127c on the
-extracted netlist, unless a row names another run.
+are those of the tool's sizing (signoff run of commit 86acf76 on the extracted
+netlist), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -230,17 +234,18 @@ extracted netlist, unless a row names another run.
        searches every pairing of the res and cap sections with each MOS
        corner.
      - signoff's phase_margin row at ff_cold_rc; the crossings study.
-     - row yes, and it misses (miller_ota:spec:phase_margin in
-       signoff/pending); sizing tool and crossings not yet
+     - yes for the row and the sizing (59.9 degrees at ff_cold_rc after
+       extraction); crossings not yet
    * - C2
      - medium
      - The open-loop bench leaves the input pair's gate capacitance off OUT
        and reads the margin 3 to 4 degrees high.
      - phase_margin, ugb and dc_gain come from the loop gain of the
        unity-gain follower, broken by Tian's probe at INN (benches/ac.sp).
-     - tests/test_bench_circuit.py: at tt on the schematic the probe reads
-       67.26 degrees, the open-loop deck 70.73 degrees bare and 67.24 degrees
-       with the measured 0.453 pF of INN added to OUT.
+     - tests/test_bench_circuit.py: at tt on the schematic of the tool's
+       sizing the probe reads 71.78 degrees, the open-loop deck 75.88 degrees
+       bare and 71.76 degrees with the measured 0.549 pF of INN added to OUT
+       (67.26, 70.73 and 67.24 degrees for the hand sizing of aba127c).
        tests/test_benches.py: a behavioural amplifier with output resistance
        and gate capacitance against its closed-form loop gain within 0.05
        degree, and three-pole cases at 54.5 and 55.5 degrees.
@@ -251,9 +256,9 @@ extracted netlist, unless a row names another run.
        reaches OUT far more than VDD ripple.
      - Stretch row psrr_vss_1mhz; the psrr bench applies the ripple to VDD
        and then to VSS.
-     - tests/test_bench_circuit.py: 37.46 dB at tt on the schematic against
-       38.37 dB from gm1, gm6 and Cc of the same operating point; VDD gives
-       66.42 dB. The row misses at every corner, 35.28 dB at worst
+     - tests/test_bench_circuit.py: 39.14 dB at tt on the schematic against
+       40.21 dB from gm1, gm6 and Cc of the same operating point; VDD gives
+       79.06 dB. The row misses at five corners, 36.80 dB at worst
        (domgm:stretch:miller_ota.psrr_vss_1mhz in signoff/pending).
      - yes
    * - C4
@@ -262,8 +267,8 @@ extracted netlist, unless a row names another run.
        loop bandwidth, not by the slew.
      - slew_rate is the smaller peak slope of OUT in the follower, the input
        stepped between 0.2 and 0.6 V.
-     - tests/test_bench_circuit.py: 55.20 V/us at tt on the schematic
-       against I_tail/Cc of 57.06 V/us. tests/test_benches.py: a slew-limited
+     - tests/test_bench_circuit.py: 64.32 V/us at tt on the schematic
+       against I_tail/Cc of 54.86 V/us. tests/test_benches.py: a slew-limited
        model with unequal edges in both orders, and at 29 and 31 V/us.
      - yes
    * - C5
@@ -275,7 +280,8 @@ extracted netlist, unless a row names another run.
        dummies, pin access in the LEF.
      - Extracted supply current within 1 % of the schematic's at every
        corner.
-     - no (layout not yet reworked)
+     - no (layout not yet reworked; the tool's sizing reads 2.0 to 2.7 %
+       above the schematic)
    * - C6
      - medium
      - The tables' capacitances are those of a two-finger device, while PSP's
@@ -283,4 +289,4 @@ extracted netlist, unless a row names another run.
      - The sizing corrects the overlap and junction parts to each device's
        finger count.
      - One device of many fingers against a direct .op within 2 %.
-     - no (sizing tool not written)
+     - yes (tests/test_fingers.py)

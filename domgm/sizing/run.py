@@ -18,8 +18,9 @@ from domgm.sizing import miller, search
 CELL = "miller_ota"
 
 # An ideal low-voltage cascode mirror would lift the first stage by 6.9 to
-# 7.7 dB over the corners. Its headroom fails, so it is not drawn, but the
-# larger figure bounds what two stages could give into the TIA load.
+# 7.7 dB over the corners. Its headroom fails on the whole grid, so it is not
+# drawn, but the larger figure bounds what two stages could give into the
+# TIA load.
 CASCODE_ALLOWANCE_DB = 7.7
 PORTS = ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]
 
@@ -98,6 +99,8 @@ def sizing_record(loaded, best, results, spec_path):
             "feasible": sum(result.feasible for result in results),
             "a0_tia_best_db": round(max(result.a0_tia_db for result in results), 3),
             "cascode_allowance_db": CASCODE_ALLOWANCE_DB,
+            "cascode_headroom_designs": sum(result.cascode_spare_mv >= 0 for result in results),
+            "cascode_best_spare_mv": round(max(result.cascode_spare_mv for result in results), 1),
         },
         "margins": {name: round(float(value), 4) for name, value in best.figures.get("margins", {}).items()},
         "predicted": best.figures.get("corners", {}),
@@ -120,8 +123,14 @@ def size(spec_path, limits_path, out_dir, jobs=None):
     start = time.monotonic()
     loaded, ctx = context(spec_path, limits_path)
     best, results = search.search(ctx, jobs=jobs)
+    broken = list(best.broken)
+    cascodes = sum(result.cascode_spare_mv >= 0 for result in results)
+    if cascodes:
+        broken.append(f"load: a low-voltage cascode mirror holds its headroom in {cascodes} designs, "
+                      "but only the simple mirror is modelled")
+    best.broken = broken
     folder = Path(out_dir) / CELL
     path = folder / "sizing.json"
     write_json(sizing_record(loaded, best, results, spec_path), path)
     schematic.write_views(path, folder)
-    return path, best.broken, time.monotonic() - start
+    return path, broken, time.monotonic() - start

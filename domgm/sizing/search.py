@@ -59,6 +59,7 @@ class Evaluation:
     idd_ua:   float
     figures:  dict = field(default_factory=dict)
     a0_tia_db: float = -math.inf
+    cascode_spare_mv: float = -math.inf
 
     def key(self):
         """Larger is better: feasible, further rows met, worst margin, less current."""
@@ -107,6 +108,11 @@ def evaluate(design, context):
 
     idd = max(op.supply_current for op in ops.values()) * 1e6
     headroom = min(min(op.headroom().values()) for op in ops.values())
+    # A low-voltage cascode mirror would need two Vdsat and their margins at
+    # CC_A at every corner; domgm size refuses to finish where that holds,
+    # because only the simple mirror is modelled and drawn.
+    spare = min(op.voltages["CC_A"] - 2 * (op.points["M4"]["vdsat"] + miller.HEADROOM)
+                for op in ops.values()) * 1e3
     a0_tia = -math.inf
     if headroom >= 0 and context.tia is not None:
         load = context.tia.load_impedance(0).real
@@ -127,12 +133,14 @@ def evaluate(design, context):
         try:
             sigma = max(context.offset(design, op) for op in ops.values()) * 1e3
         except miller.ModelError as error:
-            return Evaluation(design, False, broken + [str(error)], -math.inf, 0, idd, a0_tia_db=a0_tia)
+            return Evaluation(design, False, broken + [str(error)], -math.inf, 0, idd, a0_tia_db=a0_tia,
+                              cascode_spare_mv=spare)
         margins["offset_sigma"] = limits_file.margin(rows["offset_sigma"], sigma)
     if min(margins.values()) < 0 or broken:
         return Evaluation(design, False, broken + [f"{name}: margin {value:.3f}" for name, value
                                                     in margins.items() if value < 0],
-                          min(list(margins.values()) + [headroom]), 0, idd, a0_tia_db=a0_tia)
+                          min(list(margins.values()) + [headroom]), 0, idd, a0_tia_db=a0_tia,
+                          cascode_spare_mv=spare)
 
     # Cc and Rz over every pairing, on every other grid point first and then
     # on the full grid around the best of those
@@ -164,7 +172,7 @@ def evaluate(design, context):
     if worst < 0:
         broken += [f"{name}: margin {value:.3f}" for name, value in margins.items() if value < 0]
     return Evaluation(chosen, worst >= 0 and not broken, broken, worst, further, idd,
-                      {"margins": margins, "corners": figures}, a0_tia)
+                      {"margins": margins, "corners": figures}, a0_tia, spare)
 
 
 def choose_compensation(bases, context, combos, tail):

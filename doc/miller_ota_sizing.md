@@ -21,193 +21,242 @@ The ports are listed below.
 | IBIAS | input | 10 uA drawn out of the cell to VSS |
 
 Every transistor is built from fingers of 5 um width, so that the mirror
-ratios are exact finger counts. The sizes below are those of
-design/miller_ota/sizing.json.
+ratios are exact finger counts. The sizes below are those that `domgm size
+specs/halow_zif4.yaml` chose, as committed in design/miller_ota/sizing.json.
+The currents are the model's at tt.
 
 | Device | Role | Type | L (um) | Fingers | W (um) | Current (uA) |
 |---|---|---|---|---|---|---|
-| M8 | reference diode | sg13_lv_pmos | 0.75 | 2 | 10 | 10 |
-| M5 | tail source | sg13_lv_pmos | 0.75 | 40 | 200 | 200 |
-| M7 | output source | sg13_lv_pmos | 0.75 | 100 | 500 | 500 |
-| M1, M2 | input pair | sg13_lv_pmos | 0.5 | 40 | 200 | 100 each |
-| M3, M4 | mirror load | sg13_lv_nmos | 3 | 8 | 40 | 100 each |
-| M6 | output stage | sg13_lv_nmos | 2 | 30 | 150 | 500 |
-| RZ | zero resistor | rppd | 6 | | 2 | |
-| CC | Miller capacitor | cap_cmim | 48 | | 48 | |
+| M8 | reference diode | sg13_lv_pmos | 1.5 | 2 | 10 | 10 |
+| M5 | tail source | sg13_lv_pmos | 1.5 | 24 | 120 | 119.2 |
+| M7 | output source | sg13_lv_pmos | 1.5 | 110 | 550 | 557.3 |
+| M1, M2 | input pair | sg13_lv_pmos | 0.5 | 64 | 320 | 59.6 each |
+| M3, M4 | mirror load | sg13_lv_nmos | 5 | 12 | 60 | 59.6 each |
+| M6 | output stage | sg13_lv_nmos | 1.5 | 36 | 180 | 557.3 |
+| RZ | zero resistor | rppd | 10 | | 2 | |
+| CC | Miller capacitor | cap_cmim | 38 | | 38 | |
 
-## 2 Hand calculation
+Rz is 1327 ohm at res_typ and 27 C (1198 ohm at res_bcs, 1456 ohm at
+res_wcs), and Cc is 2.172 pF at cap_typ (1.955 and 2.389 pF at cap_bcs and
+cap_wcs), as domgm measures them.
 
-The calculation works from single-device points of the kit's PSP models.
-Each device is swept alone in ngspice (VGS from 0 to 1.2 V in 1 mV steps, at
-the VDS and VSB it sees in the circuit) at each of the five corners, and its
-operating point is read at its own drain current. The node voltages follow
-one device at a time: VSG of M8 at 10 uA gives the bias, VGS of M3 at half the
-tail current gives N1 and CC_A, VSG of M1 at VSB = 0 gives TAIL = VCM + VSG1,
-and the VDS of M5, M6 and M7 follow from TAIL and VCM.
+## 2 Sizing
 
-The figures are then taken from these points:
+### 2.1 Inputs
 
-| Figure | Expression |
-|---|---|
-| DC gain | gm2/(gds2 + gds4) x gm6/(gds6 + gds7 + 1/5 kohm) |
-| GBW | gm1/(2 pi Cc) |
-| output pole | gm6 Cc / (2 pi (C1 C2 + Cc (C1 + C2))) |
-| mirror pole | gm3 / (2 pi C_N1), with its zero at twice the pole |
-| zero | 1 / (2 pi Cc (Rz - 1/gm6)) |
-| noise at 1 MHz | en^2 = 2 (Sid2 + Sid4 + (Sfl2 + Sfl4)/f) / gm1^2 |
-| supply current | IBIAS (1 + 40/2 + 100/2) |
+The sizing reads the op-amp specification that `domgm spec` derives from the
+receiver spec (A0 of 48.38 dB into the TIA's 1148 ohm, GBW of 27.72 MHz and
+the TIA error limits), and the rows and corners of
+signoff/miller_ota.limits.toml. The devices come from the gm/ID tables of
+doc/gmid_tables.md. The values of rppd and cap_cmim at each section and
+temperature, the change of each capacitance with the finger count, and the
+Pelgrom coefficients of both devices are measured by ngspice from the kit's
+own models and cached beside the tables (domgm/passives.py,
+domgm/gmid/fingers.py, domgm/mismatch.py).
 
-C1 is the capacitance of CC_A (drains of M2 and M4 with overlap and junction
-parts, gate of M6), and C2 is the 2 pF load with the drains of M6 and M7.
-The unity-gain frequency and phase margin come from the pole-zero model with
-the dominant pole at GBW/A0.
+### 2.2 Model
 
-The operating points at tt are listed below. PMOS voltages are magnitudes.
-Each device is taken at the mirror's nominal current, so the VDS spread of
-the mirror is not in these points.
+At each MOS corner the bias of the unity-gain follower at VCM is solved on
+the table curves with scipy's root finder: the reference diode first, then
+TAIL, N1, CC_A and OUT from the balance of the currents in M1 to M7. Every
+device must keep VDS at least Vdsat + 50 mV there. Each device's table point
+is then corrected to its own finger count and stamped into a nodal model with
+gm, gds, gmb and PSP's charge model kept whole. The drain sees cdg, which in
+saturation is hundreds of times cgd (0.76 pF against 3 fF intrinsic for a
+30-finger sg13_lv_nmos at L = 2 um), and whose right-half-plane zero near
+gm/cdg costs several degrees. Without it the model read the hand-sized
+op-amp's margin 8 degrees high.
 
-| Device | ID (uA) | VGS (V) | VDS (V) | VT (V) | Vdsat (V) | gm (mS) | gm/ID (1/V) | gds (uS) |
-|---|---|---|---|---|---|---|---|---|
-| M1 | 100.0 | 0.413 | 0.399 | 0.364 | 0.129 | 1.819 | 18.2 | 18.45 |
-| M2 | 100.0 | 0.413 | 0.399 | 0.364 | 0.129 | 1.819 | 18.2 | 18.45 |
-| M3 | 100.0 | 0.414 | 0.413 | 0.205 | 0.208 | 0.887 | 8.9 | 24.93 |
-| M4 | 100.0 | 0.414 | 0.413 | 0.205 | 0.208 | 0.887 | 8.9 | 24.93 |
-| M5 | 200.0 | 0.477 | 0.388 | 0.357 | 0.159 | 2.508 | 12.5 | 30.36 |
-| M6 | 500.0 | 0.411 | 0.400 | 0.215 | 0.200 | 4.631 | 9.3 | 147.64 |
-| M7 | 500.0 | 0.474 | 0.800 | 0.357 | 0.157 | 6.361 | 12.7 | 34.10 |
-| M8 | 10.0 | 0.476 | 0.475 | 0.357 | 0.158 | 0.126 | 12.6 | 1.20 |
+The model gives each figure as its bench measures it: DC gain, UGB and phase
+margin from Tian's loop probe at INN, noise at 1 MHz from each device's sid
+and sfl and from the resistors, supply current from the bias, VDD and VSS
+rejection of the follower, the TIA error from the network of `domgm spec`
+around the op-amp, and offset sigma from the Pelgrom coefficients of the pair
+and the load. The slew rate is predicted as the tail current over Cc.
 
-The operating points at ss_cold, where the tail headroom is least, are listed
+### 2.3 Search
+
+The search walks a fixed grid in a fixed order. For each design it solves the
+bias at the five MOS corners, drops a design that breaks the headroom rule or
+misses the DC gain, supply current or offset row, and then picks Cc and Rz
+against every pairing of the res and cap sections with each MOS corner and
+temperature (45 pairings). Cc and Rz are searched on every other grid point
+first, then on the full grid around the best of those. The axes are listed
 below.
 
-| Device | ID (uA) | VGS (V) | VDS (V) | VT (V) | Vdsat (V) | gm (mS) | gm/ID (1/V) | gds (uS) |
-|---|---|---|---|---|---|---|---|---|
-| M1 | 100.0 | 0.490 | 0.432 | 0.439 | 0.105 | 2.161 | 21.6 | 21.90 |
-| M2 | 100.0 | 0.490 | 0.432 | 0.439 | 0.105 | 2.161 | 21.6 | 21.90 |
-| M3 | 100.0 | 0.458 | 0.458 | 0.284 | 0.169 | 1.085 | 10.8 | 26.87 |
-| M4 | 100.0 | 0.458 | 0.458 | 0.284 | 0.169 | 1.085 | 10.8 | 26.87 |
-| M5 | 200.0 | 0.545 | 0.310 | 0.432 | 0.134 | 2.876 | 14.4 | 47.24 |
-| M6 | 500.0 | 0.462 | 0.400 | 0.297 | 0.164 | 5.638 | 11.3 | 167.91 |
-| M7 | 500.0 | 0.541 | 0.800 | 0.432 | 0.131 | 7.342 | 14.7 | 41.27 |
-| M8 | 10.0 | 0.543 | 0.542 | 0.432 | 0.132 | 0.146 | 14.6 | 1.24 |
+| Axis | Values |
+|---|---|
+| L of M5, M7, M8 | 1.5, 2 um |
+| tail fingers (M5) | 24, 28, 32 (120 to 160 uA) |
+| output source fingers (M7) | 100, 110 (500 to 550 uA) |
+| pair fingers (M1, M2) | 48, 64, 80 |
+| pair L | 0.5, 0.75 um |
+| load fingers (M3, M4) | 12, 16 |
+| load L | 3, 5 um |
+| output fingers (M6) | 36, 44 |
+| output L | 1.5, 2 um |
+| Cc | square MIM of 30 to 70 um sides in 2 um steps |
+| Rz | rppd 2 um wide, 2 to 16 um long in 1 um steps |
 
-The choices were made in this order:
+A design scores by its worst margin over the six binding rows at every
+pairing, each margin taken as a fraction of its limit. Feasible designs come
+first, then those that also meet the further rows (tia_error_dc and
+slew_rate), then the larger worst margin, then the lower supply current, and
+the first in grid order wins a tie. There is no random step, and two runs
+give byte-equal sizing.json files. Of the 1152 designs 758 are feasible. The
+whole command takes 58.4 s (median of three runs, 455 CPU seconds) on 8 cores.
 
-1. Noise sets gm1. With a thermal factor near 1.5 for sg13_lv_pmos, 10
-   nV/sqrt(Hz) needs gm1 of about 1 mS with the load's share, so the pair
-   takes 100 uA a side at gm/ID 16 to 22, which gives 1.6 to 2.2 mS and
-   6.5 nV/sqrt(Hz) at tt.
-2. The tail must keep VDS of M5 above Vdsat + 50 mV at ss -40 C, where VSG1
-   is largest. L of the current sources is 0.75 um, so Vdsat5 is 0.13 to
-   0.18 V against 0.31 to 0.47 V across M5.
-3. The DC gain row needs both stages. The first stage reaches 31.6 to 32.8
-   dB with the NMOS load at L = 3 um. Into 5 kohm the second stage gives 20.5
-   to 23.0 dB with 500 uA in M6.
-4. Cc sets the GBW, 66 MHz at ss 85 C with Cc = 3.81 pF (48 um x 48 um of MIM
-   at the slow capacitor corner).
-5. Rz puts the zero onto the output pole (101 to 155 MHz). With Rz = 3 squares
-   of rppd (815 ohm at tt) the zero lies at 58 to 106 MHz.
+The grid was narrowed from wider exploratory runs, whose best designs all lay
+at the low tail current and the long load and source devices kept here.
+
+### 2.4 Point chosen
+
+The chosen design has the margins below at its worst pairing, as the search
+read them on its grid of 15 frequencies a decade (within 0.2 degree and 0.2 %
+of the finer prediction of section 3).
+
+| Row | Worst predicted | Margin |
+|---|---|---|
+| dc_gain | 56.12 dB at ff_hot | 12.2 % |
+| ugb | 44.72 MHz at ss 85 C, res_bcs, cap_wcs | 11.8 % |
+| phase_margin | 62.29 degrees at ff -40 C, res_wcs, cap_bcs | 13.2 % |
+| noise_1mhz | 7.82 nV/sqrt(Hz) at ss_hot | 21.8 % |
+| supply_current | 689.7 uA at ff_cold | 13.8 % |
+| offset_sigma | 0.289 mV at ff_cold | 88.4 % |
+
+DC gain, UGB and phase margin limit the design together. A long load (5 um)
+and a wide pair at low current (64 fingers, gm/ID 20 to 29) give the first
+stage its gain, and the long sources keep M7's output conductance low. The
+tail current is the lowest of the grid, because gm1/Cc sets the UGB while
+every microampere saved in the first stage can go to M6, whose gm sets the
+output pole.
+
+The UGB spreads from 44.7 to 112.7 MHz over the 45 pairings (111.2 MHz at the
+seven corners), and that spread is what squeezes the phase margin. gm1 moves by a factor of 1.43 (1.20 mS at
+85 C, 1.72 mS at -40 C, because the pair is near weak inversion) and Cc by
+1.22 between its sections. The search cannot narrow the spread, because the
+bias is a fixed 10 uA. It weighs every design at all 45 pairings and places Cc
+and Rz where the worst UGB margin (ss, 85 C, res_bcs, cap_wcs) and the worst
+phase margin (ff, -40 C, res_wcs, cap_bcs) are as nearly equal as the grid of
+Cc allows, 11.8 and 13.2 %. Among the designs, those with the lowest tail
+current and the most current in M6 come out best there, because they hold the
+output pole highest above the fastest unity-gain frequency.
+
+### 2.5 Load style
+
+A low-voltage cascode mirror needs CC_A to hold two Vdsat plus 100 mV. For the
+chosen design it lacks 124 mV at ss_hot and 206 mV at ff_hot, and holds only at
+ss_cold (46 mV spare). The search checks that headroom for every design, and
+on the whole grid it never holds at every corner (at best 99 mV short), so the
+simple mirror is used and only it is modelled and drawn. `domgm size` would
+refuse to finish if a design of the grid held it.
 
 ## 3 Figures
 
-The hand calculation is repeated by the command below, which prints the
-predicted figures and the operating points at each corner.
-
-    python3 -m domgm.handcalc design/miller_ota/sizing.json
-
 The table below sets each predicted figure beside two simulations at the
-seven corners of signoff/miller_ota.limits.toml. The schematic figures come
-from `signoff sim signoff/miller_ota.toml ac noise op psrr cmrr slew tia
+seven corners of signoff/miller_ota.limits.toml. The predicted figures are
+those of design/miller_ota/sizing.json. The schematic figures come from
+`signoff sim signoff/miller_ota.toml ac noise op psrr cmrr slew tia
 --schematic --samples 0`, and the extracted figures from `signoff run
-signoff/miller_ota.toml` (RC extraction of the Magic layout), both on commit
-aba127c. DC gain, UGB and phase margin are those of the unity-gain follower's
-loop gain, read by a loop probe at INN. The hand calculation knows only the
-five corners of its own sweeps and predicts the open-loop UGB and margin, so
-its rows leave the crossed corners blank.
+signoff/miller_ota.toml` (RC extraction of the Magic layout, 40 mismatch
+samples), both on the sizing of commit 86acf76.
 
 | Figure | Limit | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_cold_rc | ss_hot_rc |
 |---|---|---|---|---|---|---|---|---|---|
-| DC gain (dB) | >= 50 | predicted | 54.13 | 55.71 | 52.84 | 55.41 | 52.47 | | |
-| | | schematic | 54.10 | 55.68 | 52.78 | 55.39 | 52.44 | 55.39 | 52.78 |
-| | | extracted | 53.81 | 55.36 | 52.51 | 55.07 | 52.18 | 55.07 | 52.51 |
-| UGB (MHz) | >= 40 | predicted | 80.1 | 121.3 | 63.5 | 106.8 | 64.6 | | |
-| | | schematic | 72.9 | 117.2 | 56.1 | 101.1 | 57.8 | 121.9 | 50.2 |
-| | | extracted | 69.6 | 107.9 | 53.7 | 96.1 | 55.3 | 112.6 | 48.3 |
-| phase margin (deg) | >= 55 | predicted | 85.0 | 97.0 | 85.1 | 85.1 | 70.8 | | |
-| | | schematic | 67.3 | 61.0 | 71.3 | 60.9 | 59.0 | 53.2 | 68.0 |
-| | | extracted | 63.8 | 57.7 | 68.1 | 57.2 | 56.7 | 50.2 | 65.6 |
-| noise (nV/sqrt(Hz)) | <= 10 | predicted | 6.52 | 5.45 | 7.58 | 5.32 | 7.39 | | |
-| | | schematic | 6.55 | 5.50 | 7.63 | 5.33 | 7.39 | 5.33 | 7.63 |
-| | | extracted | 6.57 | 5.52 | 7.65 | 5.35 | 7.41 | 5.35 | 7.65 |
-| supply current (uA) | <= 800 | predicted | 710 | 710 | 710 | 710 | 710 | | |
-| | | schematic | 722.2 | 715.4 | 718.8 | 728.2 | 729.0 | 728.2 | 718.8 |
-| | | extracted | 743.3 | 739.3 | 737.2 | 753.3 | 748.5 | 753.3 | 737.2 |
-| offset sigma, 40 samples (mV) | <= 2.5 | extracted | 0.308 | 0.313 | 0.301 | 0.316 | 0.302 | | |
+| DC gain (dB) | >= 50 | predicted | 57.87 | 59.59 | 56.53 | 59.31 | 56.12 | 59.31 | 56.53 |
+| | | schematic | 57.87 | 59.59 | 56.54 | 59.29 | 56.16 | 59.29 | 56.54 |
+| | | extracted | 57.53 | 59.19 | 56.21 | 58.89 | 55.85 | 58.89 | 56.21 |
+| UGB (MHz) | >= 40 | predicted | 63.6 | 111.2 | 49.3 | 89.0 | 49.3 | 110.5 | 44.7 |
+| | | schematic | 63.5 | 111.1 | 49.3 | 88.9 | 49.2 | 110.2 | 44.7 |
+| | | extracted | 59.0 | 95.8 | 46.0 | 81.6 | 46.3 | 96.7 | 42.1 |
+| phase margin (deg) | >= 55 | predicted | 71.8 | 67.4 | 74.2 | 67.7 | 63.5 | 62.5 | 69.4 |
+| | | schematic | 71.8 | 67.4 | 74.2 | 67.7 | 63.4 | 62.5 | 69.4 |
+| | | extracted | 67.8 | 65.2 | 70.4 | 63.5 | 60.4 | 59.9 | 66.3 |
+| noise (nV/sqrt(Hz)) | <= 10 | predicted | 6.63 | 5.37 | 7.82 | 5.28 | 7.70 | 5.28 | 7.82 |
+| | | schematic | 6.64 | 5.37 | 7.81 | 5.29 | 7.70 | 5.29 | 7.81 |
+| | | extracted | 6.65 | 5.38 | 7.83 | 5.30 | 7.72 | 5.30 | 7.83 |
+| supply current (uA) | <= 800 | predicted | 686.5 | 683.8 | 684.6 | 689.7 | 689.7 | 689.7 | 684.6 |
+| | | schematic | 686.4 | 683.7 | 684.6 | 689.5 | 689.4 | 689.5 | 684.6 |
+| | | extracted | 702.2 | 701.7 | 698.6 | 708.1 | 703.9 | 708.1 | 698.6 |
+| offset sigma (mV) | <= 2.5 | predicted | 0.288 | 0.287 | 0.286 | 0.289 | 0.288 | 0.289 | 0.286 |
+| | | extracted, 40 samples | 0.321 | 0.320 | 0.318 | 0.322 | 0.320 | | |
 
-The phase margin misses at ff_cold_rc, on the schematic (53.2 degrees) and
-after extraction (50.2 degrees). There the smaller Cc of cap_bcs lifts the
-unity-gain frequency to 112.6 MHz, nearer the non-dominant poles, while the
-margin at ff_cold is only 57.2 degrees to begin with. The open-loop bench of
-commit 8e0c79a, run on the same extraction, read 2.6 to 3.7 degrees more at
-every corner, because it leaves the input pair's gate capacitance (0.45 pF at
-tt) off OUT.
+The prediction error of each kind of figure, against the schematic at all
+seven corners, is listed below with what extraction costs.
 
-The DC gain and noise agree within 0.1 dB and 1 % with the schematic. The
-pole-zero model overstates the margin by up to 36 degrees, because it treats
-the mirror pole as a clean doublet, neglects part of the capacitance at N1 and
-leaves the gate capacitance of INN off OUT, so Cc and Rz were set from the
-simulation. Extraction costs 1.9 to 9.3 MHz of UGB and 2.3 to 3.7 degrees
-of margin.
+| Figure | Predicted minus schematic | Extracted minus schematic |
+|---|---|---|
+| DC gain | -0.034 to +0.021 dB | -0.4 to -0.3 dB |
+| UGB | +0.01 to +0.23 % | -13.7 to -5.8 % |
+| phase margin | +0.02 to +0.06 degrees | -4.2 to -2.1 degrees |
+| noise at 1 MHz | -0.14 to +0.03 % | +0.2 to +0.3 % |
+| supply current | +0.01 to +0.04 % | +14 to +19 uA |
+| VSS rejection | 0.00 to +0.02 dB | -0.2 dB |
+| VDD rejection | -0.21 to -0.03 dB | 0.0 to +4.0 dB |
+| TIA error at DC | -0.35 to +0.28 % | +4 to +6 % |
+| slew rate | -39 to +14 % | -14 to -10 % |
+| offset sigma | | predicted 10 % under the 40-sample figure |
 
-The extracted supply current is 18 to 25 uA above the schematic's. The
-extracted M7 carries 545 uA at ff_cold against about 520 uA in the schematic,
-where it is one device of 100 fingers. The extraction writes every finger as a
-device of its own with its own junction areas. The row keeps 47 uA of margin.
+The slew rate is predicted as the tail current over Cc, while the bench reads
+the peak slope of a 0.4 V step, whose start also moves the charge on the tail
+node, so that kind of figure is held only to its own bench test. The
+40-sample sigma has a sampling error of about 11 %, so the offset prediction
+lies inside it.
 
-The stretch rows of the same two runs are listed below, extracted figures
-first and schematic figures in parentheses where they differ in the first
-decimal.
+The stretch rows of the same runs are listed below, extracted figures first
+and schematic figures in parentheses.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_cold_rc | ss_hot_rc |
 |---|---|---|---|---|---|---|---|---|
-| PSRR from VDD at 1 MHz (dB) | >= 40 | 64.9 (66.4) | 65.1 (66.2) | 62.2 (63.9) | 67.9 (69.1) | 64.6 (66.4) | 67.9 (69.1) | 62.2 (63.9) |
-| PSRR from VSS at 1 MHz (dB) | >= 40 | 37.3 (37.5) | 37.9 (38.1) | 35.3 (35.4) | 39.8 (39.9) | 37.2 (37.3) | 39.8 (39.9) | 35.3 (35.4) |
-| CMRR at 1 MHz (dB) | >= 60 | 75.5 (67.5) | 80.2 (70.6) | 75.4 (66.6) | 78.2 (68.6) | 70.9 (64.0) | 78.2 (68.6) | 75.4 (66.6) |
-| slew rate, peak slope (V/us) | >= 30 | 50.6 (55.2) | 60.5 (66.7) | 42.9 (47.1) | 59.7 (64.9) | 43.0 (46.1) | 64.8 (71.1) | 38.9 (42.0) |
-| DC error (mV) | <= 5 | 0.26 (0.05) | 0.41 (0.22) | 0.30 (0.07) | 0.25 (0.04) | 0.10 (0.14) | 0.25 (0.04) | 0.30 (0.07) |
-| TIA error at DC (dB) | <= 0.1 | 0.192 | 0.153 | 0.231 | 0.157 | 0.239 | 0.157 | 0.231 |
-| TIA error at 2 MHz (dB) | <= 1.0 | 0.42 | 0.39 | 0.51 | 0.34 | 0.45 | 0.34 | 0.50 |
-| area (um2) | <= 15000 | 8393 | | | | | | |
+| PSRR from VDD at 1 MHz (dB) | >= 40 | 80.4 (79.1) | 78.5 (77.6) | 76.5 (76.4) | 86.1 (82.2) | 83.7 (80.6) | 86.2 (82.2) | 76.4 (76.4) |
+| PSRR from VSS at 1 MHz (dB) | >= 40 | 38.9 (39.1) | 39.9 (40.1) | 36.8 (37.0) | 41.6 (41.8) | 38.5 (38.7) | 41.6 (41.8) | 36.8 (37.0) |
+| CMRR at 1 MHz (dB) | >= 60 | 67.8 (72.1) | 65.3 (68.3) | 64.7 (68.3) | 69.4 (74.6) | 69.7 (76.4) | 69.4 (74.6) | 64.7 (68.3) |
+| slew rate, peak slope (V/us) | >= 30 | 55.6 (64.3) | 68.6 (80.1) | 47.0 (54.6) | 66.6 (76.9) | 48.0 (53.9) | 71.9 (83.6) | 46.2 (51.5) |
+| DC error (mV) | <= 5 | 0.55 (0.39) | 0.69 (0.55) | 0.67 (0.50) | 0.46 (0.30) | 0.40 (0.21) | 0.46 (0.30) | 0.67 (0.50) |
+| TIA error at DC (dB) | <= 0.1 | 0.119 (0.113) | 0.094 (0.089) | 0.143 (0.137) | 0.097 (0.091) | 0.149 (0.143) | 0.097 (0.091) | 0.143 (0.137) |
+| TIA error at 2 MHz (dB) | <= 1.0 | 0.270 (0.271) | 0.254 (0.253) | 0.325 (0.329) | 0.219 (0.217) | 0.276 (0.280) | 0.222 (0.220) | 0.317 (0.322) |
+| area (um2) | <= 15000 | 10387 | | | | | | |
 
 ## 4 Second estimates of the bench figures
 
 Each bench figure that the tightened specification introduced is held once
 to a second estimate at tt on the schematic, by tests/test_bench_circuit.py.
-The figures below are those of that test on commit aba127c.
+The figures below are those of that test on the committed sizing.
 
 | Figure | Bench | Second estimate |
 |---|---|---|
-| phase margin | 67.26 degrees, follower loop probe | 67.24 degrees from the open-loop bench with the measured 0.453 pF of INN added to OUT (70.73 degrees without it) |
-| VSS rejection | 37.46 dB | 38.37 dB from 20 log10 of 1 + gm1/(j omega Cc) + (1/R_L + j omega C_L - gm1)/gm6 at the same operating point |
-| slew rate | 55.20 V/us, peak slope | 57.06 V/us from the tail current (197.6 uA) over Cc (3.464 pF) |
+| phase margin | 71.78 degrees, follower loop probe | 71.76 degrees from the open-loop bench with the measured 0.549 pF of INN added to OUT (75.88 degrees without it) |
+| VSS rejection | 39.14 dB | 40.21 dB from 20 log10 of 1 + gm1/(j omega Cc) + (1/R_L + j omega C_L - gm1)/gm6 at the same operating point |
+| slew rate | 64.32 V/us, peak slope | 54.86 V/us from the tail current (119.2 uA) over Cc (2.172 pF) |
 
 Above the dominant pole Cc ties the gate of M6 to OUT, so M6 acts as a diode
 to VSS, and the follower passes VSS ripple divided only by about
-gm1/(2 pi f Cc). The peak slope lies 3 % under the tail current over Cc,
-because the tail node and the first stage's output take part of the tail
-current while the edge starts.
+gm1/(2 pi f Cc).
 
-## 5 Known shortfalls
+## 5 Targets and shortfalls
 
-The phase margin misses at ff_cold_rc, as given in section 3. The sizing tool
-is to choose Cc and Rz with the crossed passive corners in its search.
+Every binding row holds after extraction at all seven corners and in the
+Monte Carlo. The sizing aimed for 10 % margin after extraction on each. DC
+gain (55.85 dB against 55), noise (7.83 against 9 nV/sqrt(Hz)), supply current
+(708.1 against 720 uA) and offset sigma (0.322 against 2.25 mV) reach it. The
+UGB reaches 42.1 MHz at ss_hot_rc against 44 MHz, 4.3 % short, and the phase
+margin 59.9 degrees at ff_cold_rc against 60.5, 0.6 degree short. The model
+predicts the schematic and not the layout, and extraction takes 6 to 14 % of
+UGB and 2 to 4 degrees of margin. At the schematic the balanced optimum of
+the grid has about 12 % on both rows, which after extraction leaves 5 % on
+UGB and 9 % on the margin. A UGB target of 44 MHz after extraction would ask
+for 47.8 MHz at the schematic, which costs the fast pairing more margin than
+it has.
 
-The VSS rejection misses its 40 dB at every corner (35.3 to 39.8 dB). Raising
-gm1/Cc would help only as far as the margin allows, so the fix belongs to the
-sizing, which can weigh a larger first-stage gm against the phase margin.
+The VSS rejection misses 40 dB at five corners (36.8 dB at worst). It is
+about 20 log10 of the UGB over 1 MHz at the slowest corners, so it cannot
+rise without the same cost to the phase margin at the fastest.
 
-The TIA error at DC misses its 0.1 dB at every corner. In the TIA the op-amp
-drives about 1.15 kohm (5 kohm parallel R_F plus the input network), where the
-second stage gives about 13 dB instead of 21 dB, so the op-amp's gain in the
-TIA is near 45 dB against the 48.4 dB that the loop-gain requirement asks. A
-low-voltage cascode mirror load would add about 10 dB to the first stage.
+The TIA error at DC misses 0.1 dB at four corners (0.149 dB at ff_hot). The
+op-amp gives 47.6 dB into the TIA's 1148 ohm at its worst corner. The best
+designs of the grid reach 48.65 dB there, above the 48.4 dB that domgm.tia
+derives, yet their error is still 0.127 dB. domgm.tia treats the op-amp as a
+voltage source with a single pole, while the signal current through R_F also
+flows into the op-amp's 4.7 kohm output resistance, and a Thevenin op-amp of
+that resistance gives exactly the model's 0.127 dB. A low-voltage cascode
+load, which would add about 7 dB, lacks the headroom (section 2.5).

@@ -212,7 +212,7 @@ simulated for them by the reviewers.
 
 The six cases below came from a review of the built miller_ota at commit
 8e0c79a (schematic, benches, layout, extraction and documents). The figures
-are those of the tool's sizing (signoff run of commit 86acf76 on the extracted
+are those of the tool's sizing (CI run of commit b73ccf4 on the extracted
 netlist), unless a row names another run.
 
 .. list-table::

@@ -159,7 +159,8 @@ those of design/miller_ota/sizing.json. The schematic figures come from
 `signoff sim signoff/miller_ota.toml ac noise op psrr cmrr slew tia
 --schematic --samples 0`, and the extracted figures from `signoff run
 signoff/miller_ota.toml` (RC extraction of the Magic layout, 40 mismatch
-samples), both on the sizing of commit 86acf76.
+samples) in the CI run of commit b73ccf4, both on the sizing committed since
+86acf76.
 
 | Figure | Limit | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_cold_rc | ss_hot_rc |
 |---|---|---|---|---|---|---|---|---|---|

@@ -181,8 +181,9 @@ def command_size(arguments):
     from domgm.sizing import run
 
     try:
-        path, broken, seconds = run.size(arguments.spec, arguments.limits, Path(arguments.out),
-                                         jobs=arguments.jobs)
+        limits = arguments.limits or str(receiver.DEFAULT_LIMITS.with_name(f"{arguments.cell}.limits.toml"))
+        path, broken, seconds = run.size(arguments.spec, limits, Path(arguments.out),
+                                         jobs=arguments.jobs, cell=arguments.cell)
     except (receiver.SpecError, run.SizeError, run.search.SearchError) as error:
         print(f"domgm size: {error}", file=sys.stderr)
         return 1
@@ -217,8 +218,10 @@ def main(argv=None):
     size_parser = commands.add_parser(
         "size", help="size miller_ota from the gm/ID tables over every corner")
     size_parser.add_argument("spec", help="receiver spec (YAML)")
-    size_parser.add_argument("--limits", default=str(receiver.DEFAULT_LIMITS),
-                             help="limits file with the rows and corners")
+    size_parser.add_argument("--cell", default="miller_ota", choices=("miller_ota", "folded_ota"),
+                             help="cell to size")
+    size_parser.add_argument("--limits", default=None,
+                             help="limits file with the rows and corners (default: the cell's)")
     size_parser.add_argument("--out", default="build/size", help="folder of CELL/sizing.json")
     size_parser.add_argument("--jobs", type=process_count, default=None,
                              help="parallel designs (default: the number of cores)")

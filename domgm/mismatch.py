@@ -134,7 +134,7 @@ class Plan:
     pairs:        int = 200
     vds:          float = 0.4
     vgs:          tuple = field(default_factory=lambda: build._steps(0.1, 1.1, 0.01))
-    gm_id:        tuple = (5.0, 8.0, 11.0, 14.0, 17.0, 20.0)
+    gm_id:        tuple = (4.0, 5.0, 8.0, 11.0, 14.0, 17.0, 20.0)
     finger_width: float = FINGER_WIDTH
     fit:          tuple = _cases("mos_tt", 27, FIT_GEOMETRIES)
     checks:       tuple = (_cases("mos_ss", -40, CHECK_GEOMETRIES)

@@ -13,7 +13,7 @@ import pytest
 import scipy.optimize
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
+BENCHES = ROOT / "design" / "miller_ota" / "benches"
 CASES = ROOT / "tests" / "cases"
 LIMITS = tomllib.loads((ROOT / "signoff" / "miller_ota.limits.toml").read_text())
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"

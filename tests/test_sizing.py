@@ -74,6 +74,13 @@ def test_crossing_rows_keep_their_order(order):
     assert unity == pytest.approx(expected, rel=0.005)
 
 
+def test_loop_of_the_wrong_sense_is_not_a_number():
+    # positive feedback reads the same margin against its own 1 Hz phase
+    loops = np.array([-single_pole(1e4, 50e6, search.FREQUENCIES)])
+    _, unity, margin = miller.crossings(search.FREQUENCIES, loops)
+    assert math.isnan(unity[0]) and math.isnan(margin[0])
+
+
 def test_no_crossing_is_not_a_number():
     loops = np.array([np.full(len(search.FREQUENCIES), 10.0 + 0j)])
     _, unity, margin = miller.crossings(search.FREQUENCIES, loops)

@@ -107,8 +107,8 @@ def test_default_requirement():
 
 
 def test_default_matches_signoff_bench_network():
-    # benches/tia.sp carries the default network rounded to three digits
-    text = (ROOT / "benches" / "tia.sp").read_text()
+    # the tia bench carries the default network rounded to three digits
+    text = (ROOT / "design" / "miller_ota" / "benches" / "tia.sp").read_text()
     bench = {name: value for name, value in re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", text, re.MULTILINE)}
     scale = {"p": 1e-12, "k": 1e3}
 
@@ -265,12 +265,12 @@ def test_ngspice_near_derived_a0(tmp_path, scale, above_limit):
 
 
 def test_signoff_bench_at_derived_amplifier(tmp_path):
-    # benches/tia.sp around the behavioural op-amp of tests/cases/linear_ota.sp
+    # the tia bench around the behavioural op-amp of tests/cases/linear_ota.sp
     requirement = load("halow_zif4").requirement
     params = {"vdd": 1.2, "ota_a0": requirement.a0, "ota_gbw": requirement.gbw, "ota_vos": 0,
               "ota_acm": 0, "ota_kvdd": 0, "ota_kvss": 0, "ota_icore": 500e-6, "ota_rnoise": 1e-3}
-    figures = run_network(tmp_path, params, ROOT / "benches" / "tia.sp", CASES / "linear_ota.sp")
-    print(f"benches/tia.sp: {figures['tia_error_dc_db']:.4f} dB at DC, "
+    figures = run_network(tmp_path, params, ROOT / "design" / "miller_ota" / "benches" / "tia.sp", CASES / "linear_ota.sp")
+    print(f"tia bench: {figures['tia_error_dc_db']:.4f} dB at DC, "
           f"{figures['tia_error_edge_db']:.4f} dB at 2 MHz")
 
     assert figures["tia_error_dc_db"] == pytest.approx(requirement.error_dc_db, abs=0.05)

@@ -92,6 +92,22 @@ def compare(predicted, simulated, tolerance=TOLERANCE_DB):
     return rows, failed
 
 
+# ---- factor check ----------------------------------------------------------
+def factor_failures(predicted, simulated, factor=1.5):
+    """Figures whose prediction lies outside a factor of the simulated value, with the ratio."""
+    failures = []
+    for name, value in predicted.items():
+        if name not in simulated:
+            raise CheckError(f"no simulated {name}")
+        reference = simulated[name]
+        if not isinstance(reference, (int, float)) or not math.isfinite(reference) or reference <= 0:
+            raise CheckError(f"simulated {name} is {reference!r}, not a positive number")
+        ratio = value / reference
+        if not 1 / factor <= ratio <= factor:
+            failures.append((name, ratio))
+    return failures
+
+
 # ---- command ---------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m domgm.sizing.gaincheck",

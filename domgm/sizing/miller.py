@@ -244,7 +244,10 @@ def dc_gain_db(design, op, capacitances=None, load_resistance=LOAD_RESISTANCE):
 def crossings(frequencies, loops):
     """DC gain (dB), unity-gain frequency (Hz) and margin (degrees) of each row.
 
-    A row that never falls through unity gets NaN frequency and margin.
+    A row that never falls through unity gets NaN frequency and margin, and so
+    does a loop whose gain at the lowest frequency is not positive, because
+    the margin is read against that phase and would hide a feedback of the
+    wrong sense.
     """
     magnitude = 20 * np.log10(np.abs(loops))
     phase = np.degrees(np.unwrap(np.angle(loops), axis=-1))
@@ -259,6 +262,7 @@ def crossings(frequencies, loops):
         unity = 10 ** (log_f[k] + fraction * (log_f[k + 1] - log_f[k]))
         unity_phase = phase[rows, k] + fraction * (phase[rows, k + 1] - phase[rows, k])
     margin = 180 + unity_phase - phase[:, 0]
+    found &= loops[:, 0].real > 0
     unity[~found] = np.nan
     margin[~found] = np.nan
     return magnitude[:, 0], unity, margin

@@ -13,7 +13,7 @@ from domgm import schematic
 from domgm import spec as receiver
 from domgm.gmid import fingers
 from domgm.sizing import limits as limits_file
-from domgm.sizing import miller, search
+from domgm.sizing import folded, miller, search
 
 CELL = "miller_ota"
 
@@ -59,15 +59,23 @@ class PairOffset:
             raise miller.ModelError(f"{op.corner.name}: offset: {error}") from None
 
 
-def context(spec_path, limits_path):
+CELLS = ("miller_ota", "folded_ota")
+
+
+def context(spec_path, limits_path, cell=CELL):
+    if cell not in CELLS:
+        raise SizeError(f"unknown cell {cell} ({', '.join(CELLS)})")
     loaded = receiver.load(spec_path, limits_path)
     rows, corners = limits_file.read(limits_path)
-    missing = [name for name in search.BINDING + search.FURTHER if name not in rows]
+    needed = search.BINDING + search.FURTHER if cell == CELL else folded.TARGETS + ("dc_gain",)
+    missing = [name for name in needed if name not in rows]
     if missing:
         raise SizeError(f"{limits_path}: no row {', '.join(missing)}")
+    pelgrom = mismatch.load()
     return loaded, search.Context(rows, corners, passive_values.load(),
                                   correction=FingerCapacitances(fingers.load()),
-                                  offset=PairOffset(mismatch.load()), tia=loaded.network)
+                                  offset=PairOffset(pelgrom) if cell == CELL else None,
+                                  tia=loaded.network, pelgrom=pelgrom)
 
 
 # ---- sizing.json -----------------------------------------------------------
@@ -108,6 +116,33 @@ def sizing_record(loaded, best, results, spec_path):
     }
 
 
+def folded_record(loaded, best, results, spec_path):
+    devices = [{"name": name, "model": model, "role": role, "l_um": length, "fingers": count,
+                "d": drain, "g": gate, "s": source, "b": bulk}
+               for name, model, role, length, count, drain, gate, source, bulk in best.design.devices()]
+    return {
+        "cell": "folded_ota",
+        "source": f"domgm size {spec_path} --cell folded_ota",
+        "finger_width_um": int(miller.FINGER_WIDTH),
+        "ports": PORTS,
+        "devices": devices,
+        "targets": {
+            "a0_tia_db": round(loaded.requirement.a0_db, 3),
+            "gbw_mhz": round(loaded.requirement.gbw / 1e6, 3),
+            "tia_load_ohm": round(loaded.requirement.load_dc, 1),
+        },
+        "search": {
+            "grid": {name: list(axis) for name, axis in folded.GRID},
+            "rows": list(folded.TARGETS),
+            "designs": len(results),
+            "feasible": sum(result.feasible for result in results),
+        },
+        "margins": {name: round(float(value), 4) for name, value in best.figures.get("margins", {}).items()},
+        "predicted": best.figures.get("corners", {}),
+        "broken_rules": list(best.broken),
+    }
+
+
 def write_json(record, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
@@ -118,19 +153,24 @@ def write_json(record, path):
     os.replace(temporary, path)
 
 
-def size(spec_path, limits_path, out_dir, jobs=None):
+def size(spec_path, limits_path, out_dir, jobs=None, cell=CELL):
     """Search, write sizing.json and the views; returns (path, broken rules, seconds)."""
     start = time.monotonic()
-    loaded, ctx = context(spec_path, limits_path)
-    best, results = search.search(ctx, jobs=jobs)
+    loaded, ctx = context(spec_path, limits_path, cell)
+    if cell == CELL:
+        best, results = search.search(ctx, jobs=jobs)
+    else:
+        best, results = search.search(ctx, jobs=jobs, candidates=folded.designs(),
+                                      function=folded.evaluate)
     broken = list(best.broken)
     cascodes = sum(result.cascode_spare_mv >= 0 for result in results)
     if cascodes:
         broken.append(f"load: a low-voltage cascode mirror holds its headroom in {cascodes} designs, "
                       "but only the simple mirror is modelled")
     best.broken = broken
-    folder = Path(out_dir) / CELL
+    folder = Path(out_dir) / cell
     path = folder / "sizing.json"
-    write_json(sizing_record(loaded, best, results, spec_path), path)
+    record = (sizing_record if cell == CELL else folded_record)(loaded, best, results, spec_path)
+    write_json(record, path)
     schematic.write_views(path, folder)
     return path, broken, time.monotonic() - start

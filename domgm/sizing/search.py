@@ -69,7 +69,7 @@ class Evaluation:
 class Context:
     """What every worker needs: rows, corners, passives, corrections."""
 
-    def __init__(self, rows, corners, passives, correction=None, offset=None, tia=None):
+    def __init__(self, rows, corners, passives, correction=None, offset=None, tia=None, pelgrom=None):
         self.rows = rows
         self.corners = corners
         self.pairings = limits_file.pairings(corners)
@@ -84,6 +84,7 @@ class Context:
             for section in limits_file.PASSIVE_SECTIONS for temperature in temperatures}
         self.offset = offset
         self.tia = tia
+        self.pelgrom = pelgrom
 
     def mos_corners(self):
         seen, result = set(), []
@@ -228,25 +229,27 @@ def corner_figures(design, ops, context):
 
 # ---- search ----------------------------------------------------------------
 _CONTEXT = None
+_EVALUATE = None
 
 
-def _start(context):
-    global _CONTEXT
-    _CONTEXT = context
+def _start(context, function):
+    global _CONTEXT, _EVALUATE
+    _CONTEXT, _EVALUATE = context, function
 
 
 def _evaluate(design):
-    return evaluate(design, _CONTEXT)
+    return _EVALUATE(design, _CONTEXT)
 
 
-def search(context, jobs=None, candidates=None):
+def search(context, jobs=None, candidates=None, function=None):
     """Every design of the grid, in grid order; the best by Evaluation.key()."""
+    function = function or evaluate
     candidates = list(candidates if candidates is not None else designs())
     jobs = jobs or os.cpu_count() or 1
     if jobs == 1:
-        results = [evaluate(design, context) for design in candidates]
+        results = [function(design, context) for design in candidates]
     else:
-        with ProcessPoolExecutor(jobs, initializer=_start, initargs=(context,)) as pool:
+        with ProcessPoolExecutor(jobs, initializer=_start, initargs=(context, function)) as pool:
             results = list(pool.map(_evaluate, candidates, chunksize=8))
     best = max(range(len(results)), key=lambda index: (results[index].key(), -index))
     return results[best], results

@@ -14,6 +14,11 @@ domgm builds with ngspice, and kept in design/miller_ota/sizing.json, from which
 the schematic and the Magic layout are drawn. The specification it is signed
 off against is signoff/miller_ota.limits.toml.
 
+The second block is `folded_ota`, a PMOS-input folded cascode with the same
+ports, sized by the same tool from the same tables as the Miller op-amp's
+rival. It is drawn as a schematic only and measured against the stretch rows
+of signoff/folded_ota.limits.toml.
+
 ## 1 Commands
 
 The commands below are run from the repository root. The `domgm` command is
@@ -22,16 +27,17 @@ same from the work tree.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the tables, sizes the op-amp, netlists the schematic, draws the layout, runs the DC-gain prediction check and runs `signoff run signoff/miller_ota.toml` |
+| `make` | builds the tables, sizes both cells, netlists their schematics, draws the layout of miller_ota, runs the DC-gain prediction check and runs `signoff run` on signoff/miller_ota.toml and signoff/folded_ota.toml |
 | `make test` | builds the tables, sizes, runs the pytest suite, then the same build and sign-off, and prints signoff/pending |
 | `domgm spec specs/halow_zif4.yaml` | checks a receiver spec, prints its baseband numbers and the derived op-amp specification, and writes build/spec/halow_zif4.json; the binding rows come from signoff/miller_ota.limits.toml of the work tree, or from the file given with `--limits` |
 | `domgm tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of cornerMOSlv, or reuses them from `${XDG_CACHE_HOME:-~/.cache}/domgm` |
-| `domgm size specs/halow_zif4.yaml` | sizes miller_ota from the tables over every corner and writes build/size/miller_ota/sizing.json with its schematic and symbol; exits non-zero, after writing them, when the chosen design breaks a rule |
+| `domgm size specs/halow_zif4.yaml [--cell folded_ota]` | sizes miller_ota (or folded_ota) from the tables over every corner and writes build/size/CELL/sizing.json with its schematic and symbol; exits non-zero, after writing them, when the chosen design breaks a rule |
+| `python3 -m domgm.render SIZING OUT_DIR` | renders the schematic, symbol and benches of the cell that SIZING names (miller_ota or folded_ota) from templates/ into OUT_DIR; `make render` does so for design/CELL/ of both cells |
 
 Other targets are `make tables`, `make size`, `make gaincheck`, `make netlist`,
 `make layout`, `make views`, `make schematic` and `make spec`. The committed
-design/miller_ota/sizing.json is the output of `make size`, copied from
-build/size/miller_ota/, and signoff holds the two equal. `python3 -m
+design/CELL/sizing.json of each cell is the output of `make size`, copied from
+build/size/CELL/, and signoff holds the two equal. `python3 -m
 domgm.gmid.plot` redraws the gm/ID plots of doc/gmid_tables.md. The sizing also
 measures, and caches beside the tables, the rppd and cap_cmim values at every
 corner (`python3 -m domgm.passives`), the capacitance change with finger count
@@ -59,11 +65,11 @@ listed in signoff/pending, which CI prints at the end of every run.
 | Folder | Contents |
 |---|---|
 | domgm/ | the Python package |
-| design/miller_ota/ | sizing.json, the generated schematic and symbol |
-| benches/ | ngspice testbenches run by `signoff` |
+| design/miller_ota/, design/folded_ota/ | sizing.json, and the schematic, symbol and ngspice benches rendered from it |
+| templates/ | jinja2 templates of the schematic, symbol and benches |
 | layout/ | Magic generator and KLayout fix-up |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | sizing note, gm/ID tables, review table |
+| doc/ | sizing notes of both cells, gm/ID tables, review table |
 | specs/ | receiver specs (YAML) |
 | lef/ | committed LEF of miller_ota |
 | tests/ | pytest; cases/ own inputs, fixtures/ files from elsewhere, faults/ planted bugs |

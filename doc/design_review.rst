@@ -126,7 +126,7 @@ The table below lists the findings of the first review.
        signoff's rows.
      - yes (domgm size; the DC-gain check at seven corners, the tt
        comparison of tests/test_sizing.py, the table of
-       doc/miller_ota_sizing.md)
+       the note miller_ota sizing, section 3)
    * - B2
      - high
      - A 1.12 um bias diode mirrored 50:1 gave 820 uA of supply current at

@@ -3,11 +3,10 @@
 # ----------------------------------------------------------------------------
 import argparse
 import json
-import os
 import sys
-import tempfile
 from pathlib import Path
 
+from domgm import files
 from domgm import spec as receiver
 from domgm import tia
 from domgm.gmid import build as gmid
@@ -119,13 +118,8 @@ def spec_table(loaded):
 
 
 def write_json(record, folder):
-    folder.mkdir(parents=True, exist_ok=True)
     target = folder / f"{record['spec']}.json"
-    handle, temporary = tempfile.mkstemp(dir=folder, suffix=".tmp")
-    with os.fdopen(handle, "w") as stream:
-        json.dump(record, stream, indent=2)
-        stream.write("\n")
-    os.replace(temporary, target)
+    files.write_atomically(target, json.dumps(record, indent=2) + "\n")
     return target
 
 

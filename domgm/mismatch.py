@@ -54,10 +54,7 @@ import hashlib
 import json
 import math
 import numbers
-import os
-import re
 import shutil
-import subprocess
 import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -67,6 +64,7 @@ from pathlib import Path
 import numpy as np
 
 import domgm
+from domgm import files, spice
 from domgm.gmid import build
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -84,7 +82,6 @@ MODEL_FILES = (
 SPICEINIT = build.SPICEINIT
 SPICEINIT_TAIL = build.SPICEINIT_TAIL
 
-ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
 
 
 class MismatchError(RuntimeError):
@@ -155,14 +152,10 @@ PLAN = Plan()
 
 # ---- cache key -------------------------------------------------------------
 def model_digests(kit=None):
-    root = build.kit_root(kit)
-    digests = {}
-    for relative in MODEL_FILES:
-        path = root / relative
-        if not path.is_file():
-            raise MismatchError(f"missing model file {path}")
-        digests[relative] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return digests
+    try:
+        return files.digests(build.kit_root(kit), MODEL_FILES)
+    except FileNotFoundError as error:
+        raise MismatchError(str(error)) from None
 
 
 def pelgrom_key(plan=PLAN, kit=None):
@@ -345,29 +338,13 @@ def run_case(case, plan, kit, workroot):
     """Run one deck in its own folder; returns (statistics, seconds)."""
     started = time.perf_counter()
     folder = Path(workroot) / case.folder
-    folder.mkdir(parents=True, exist_ok=True)
     root = build.kit_root(kit)
-    spiceinit = root / SPICEINIT
-    if not spiceinit.is_file():
-        raise MismatchError(f"missing {spiceinit}")
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + SPICEINIT_TAIL)
-    (folder / "pairs.sp").write_text(deck(case, plan, kit))
-    env = dict(os.environ, PDK_ROOT=str(root.parent), PDK=root.name, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "pairs.sp"], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=CASE_TIMEOUT)
-    except FileNotFoundError:
-        raise MismatchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MismatchError(f"case {case.name} timed out after {CASE_TIMEOUT} s, "
-                            f"see {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "pairs.log").write_text(log)
-    bad = [line[match.start():].strip() for line in log.splitlines()
-           for match in [ERROR_LINE.search(line)] if match]
-    if result.returncode != 0 or bad:
-        reason = bad[0] if bad else f"ngspice exit {result.returncode}"
-        raise MismatchError(f"case {case.name} failed ({reason}), see {folder}/pairs.log")
+        spiceinit = build.kit_spiceinit(kit)
+        spice.run(folder, "pairs", deck(case, plan, kit), spiceinit, f"case {case.name}", CASE_TIMEOUT,
+                  {"PDK_ROOT": str(root.parent), "PDK": root.name})
+    except (build.BuildError, spice.SpiceError) as error:
+        raise MismatchError(str(error)) from None
     output = folder / "pairs.txt"
     if not output.is_file():
         raise MismatchError(f"case {case.name} wrote no pairs.txt, see {folder}/pairs.log")
@@ -536,17 +513,6 @@ def _checks(pelgrom, statistics):
     return rows
 
 
-def _write_atomically(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, staging = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(staging, 0o644)
-        os.replace(staging, path)
-    except BaseException:
-        Path(staging).unlink(missing_ok=True)
-        raise
 
 
 def _read(path, key):
@@ -595,7 +561,7 @@ def load(kit=None, cache=None, plan=PLAN, jobs=JOBS):
         "processes": max(1, min(jobs or 1, len(plan.cases()))),
         "seconds": time.perf_counter() - started,
     }
-    _write_atomically(path, json.dumps(record, indent=1) + "\n")
+    files.write_atomically(path, json.dumps(record, indent=1) + "\n")
     return Pelgrom(key, path, coefficients, True, record)
 
 

@@ -6,10 +6,7 @@ import hashlib
 import json
 import math
 import numbers
-import os
-import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
@@ -20,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 import domgm
+from domgm import files, spice
 from domgm.gmid.build import cache_root, kit_root
 
 RUN_TIMEOUT = 120
@@ -45,7 +43,6 @@ MODEL_FILES = (
 SECTIONS = ("typ", "bcs", "wcs")
 TEMPERATURES = (-40, 27, 85)
 
-ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
 
 
 class PassiveError(RuntimeError):
@@ -137,14 +134,10 @@ def definition():
 
 # ---- cache key -------------------------------------------------------------
 def model_digests(kit=None):
-    root = kit_root(kit)
-    digests = {}
-    for relative in MODEL_FILES:
-        path = root / relative
-        if not path.is_file():
-            raise PassiveError(f"missing model file {path}")
-        digests[relative] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return digests
+    try:
+        return files.digests(kit_root(kit), MODEL_FILES)
+    except FileNotFoundError as error:
+        raise PassiveError(str(error)) from None
 
 
 def passive_key(kit=None):
@@ -243,24 +236,11 @@ def measure(device, geometries, section, temperature, kit=None, folder=None):
     own = folder is None
     folder = Path(tempfile.mkdtemp(prefix="domgm_passives_") if own else folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=root / OSDI))
-    (folder / "deck.sp").write_text(deck(device, geometries, section, temperature, kit))
-    env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=RUN_TIMEOUT)
-    except FileNotFoundError:
-        raise PassiveError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise PassiveError(f"{label}: ngspice timed out after {RUN_TIMEOUT} s, "
-                           f"see {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    bad = [line[match.start():].strip() for line in log.splitlines()
-           for match in [ERROR_LINE.search(line)] if match]
-    if result.returncode != 0 or bad:
-        reason = bad[0] if bad else f"ngspice exit {result.returncode}"
-        raise PassiveError(f"{label}: ngspice failed ({reason}), see {folder}/deck.log")
+        spice.run(folder, "deck", deck(device, geometries, section, temperature, kit),
+                  SPICEINIT.format(osdi=root / OSDI), f"{label}: ngspice", RUN_TIMEOUT)
+    except spice.SpiceError as error:
+        raise PassiveError(str(error)) from None
     output = folder / "values.txt"
     if not output.is_file():
         raise PassiveError(f"{label}: ngspice wrote no values.txt, see {folder}/deck.log")
@@ -381,18 +361,6 @@ def measure_all(key, kit=None, jobs=PROCESSES):
     return record
 
 
-def write_atomically(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-            stream.flush()
-            os.fsync(stream.fileno())
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
 
 
 # ---- requests --------------------------------------------------------------
@@ -481,7 +449,7 @@ def load(kit=None, cache=None, jobs=PROCESSES):
         return Passives(record, path, measured=False)
 
     record = measure_all(key, kit, jobs)
-    write_atomically(path, json.dumps(record, indent=1) + "\n")
+    files.write_atomically(path, json.dumps(record, indent=1) + "\n")
     return Passives(record, path, measured=True)
 
 

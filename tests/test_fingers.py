@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------------
 import dataclasses
 import os
-import re
-import subprocess
 import tempfile
 import time
 from pathlib import Path
@@ -13,9 +11,9 @@ import numpy as np
 import pytest
 
 from domgm.gmid import build, fingers, lookup
+from test_gmid_tables import operating_point as direct_point
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-PRINTED = re.compile(r"^@n\.x1\.n\w+\[(\w+)\]\s*=\s*(\S+)\s*$")
 SMALL = dataclasses.replace(fingers.MEASUREMENT, devices=("sg13_lv_nmos",), corners=("mos_tt",),
                             temperatures=(27,), lengths=(0.5,))
 
@@ -46,36 +44,11 @@ def copy_kit(folder):
 
 # ---- direct operating point ------------------------------------------------
 def operating_point(folder, device, count, length, vgs, vds):
-    """Table quantities of one device of count 5 um fingers from a plain .op."""
-    sign = build.polarity(device)
-    prints = "\n".join(f"print @n.x1.n{device}[{name}]" for name in build.OPVARS)
-    deck = f"""* operating point {device} ng={count}
-.lib {KIT / build.MODEL_FILES[0]} mos_tt
-.temp 27
-Vd d 0 {sign * vds}
-Vg g 0 {sign * vgs}
-Vs s 0 0
-Vb b 0 0
-X1 d g s b {device} w={5 * count}u l={length}u ng={count}
-.control
-op
-{prints}
-.endc
-.end
-"""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((KIT / build.SPICEINIT).read_text() + build.SPICEINIT_TAIL)
-    (folder / "op.sp").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK=KIT.name, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0 and not re.search(r"\berror\b", log, re.IGNORECASE), log
-    values = dict(match.groups() for match in map(PRINTED.match, log.splitlines()) if match)
-    assert sorted(values) == sorted(build.OPVARS), log
-    raw = np.array([[[float(values[name]) for name in build.OPVARS]]])
+    """Table quantities of one device of count 5 um fingers from a plain .op at tt 27 C."""
+    value = direct_point(folder, device, "mos_tt", 27, 5 * count, count, length, vgs, vds, 0.0)
+    raw = np.array([[[value[name] for name in build.OPVARS]]])
     derived = build.derive(raw, build.Grid(fingers=count), "op")
-    return dict(zip(build.QUANTITIES, (float(value) for value in derived[:, 0, 0])))
+    return dict(zip(build.QUANTITIES, (float(item) for item in derived[:, 0, 0])))
 
 
 # ---- many fingers against .op ----------------------------------------------

@@ -17,10 +17,10 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
 # ---- cache key -------------------------------------------------------------
-def copy_kit(folder):
+def copy_kit(folder, files=build.MODEL_FILES + (build.SPICEINIT,)):
     """Model files and .spiceinit of the kit, copied into a temporary PDK."""
     kit = Path(folder) / "ihp-sg13g2"
-    for relative in build.MODEL_FILES + (build.SPICEINIT,):
+    for relative in files:
         target = kit / relative
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(KIT / relative, target)

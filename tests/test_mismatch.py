@@ -6,7 +6,6 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -14,6 +13,7 @@ import pytest
 
 from domgm import mismatch
 from domgm.gmid import build
+from test_gmid import copy_kit as copy_kit_files
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CASES = Path(__file__).parent / "cases"
@@ -27,13 +27,7 @@ def pelgrom():
 
 
 def copy_kit(folder):
-    """Model files and .spiceinit of the kit, copied into a temporary PDK."""
-    kit = Path(folder) / "ihp-sg13g2"
-    for relative in mismatch.MODEL_FILES + (mismatch.SPICEINIT,):
-        target = kit / relative
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(KIT / relative, target)
-    return kit
+    return copy_kit_files(folder, mismatch.MODEL_FILES + (mismatch.SPICEINIT,))
 
 
 # ---- direct Monte Carlo of a pair ------------------------------------------

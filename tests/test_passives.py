@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import json
 import os
-import shutil
 import stat
 import subprocess
 import tempfile
@@ -12,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from domgm import passives
+from test_gmid import copy_kit as copy_kit_files
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -29,13 +29,7 @@ EDGE_F_UM = 40e-18
 
 
 def copy_kit(folder):
-    """Model files of the kit, copied into a temporary PDK."""
-    kit = Path(folder) / "ihp-sg13g2"
-    for relative in passives.MODEL_FILES:
-        target = kit / relative
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(KIT / relative, target)
-    return kit
+    return copy_kit_files(folder, passives.MODEL_FILES)
 
 
 @pytest.fixture(scope="module")

@@ -7,7 +7,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
@@ -18,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 import domgm
+from domgm import files, spice
 
 KIT_NAME = "ihp-sg13g2"
 SWEEP_TIMEOUT = 300
@@ -59,7 +59,7 @@ QUANTITIES = {
     "cdg_w":  ("F/um",        "(cdg + cgdol) / W"),
 }
 
-ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
+ERROR_LINE = spice.ERROR_LINE
 
 
 class BuildError(RuntimeError):
@@ -143,15 +143,19 @@ def cache_root(cache=None):
     return Path(base) / "domgm"
 
 
+def kit_spiceinit(kit=None):
+    """The kit's .spiceinit with ngspice held to one thread."""
+    path = kit_root(kit) / SPICEINIT
+    if not path.is_file():
+        raise BuildError(f"missing {path}")
+    return path.read_text() + SPICEINIT_TAIL
+
+
 def model_digests(kit=None):
-    root = kit_root(kit)
-    digests = {}
-    for relative in MODEL_FILES:
-        path = root / relative
-        if not path.is_file():
-            raise BuildError(f"missing model file {path}")
-        digests[relative] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return digests
+    try:
+        return files.digests(kit_root(kit), MODEL_FILES)
+    except FileNotFoundError as error:
+        raise BuildError(str(error)) from None
 
 
 def table_key(grid=FULL_GRID, kit=None):
@@ -273,29 +277,13 @@ def run_sweep(sweep, grid, kit, workroot):
     """Run one sweep in its own folder; returns (op-var array, seconds)."""
     started = time.perf_counter()
     folder = Path(workroot) / sweep.folder
-    folder.mkdir(parents=True, exist_ok=True)
     root = kit_root(kit)
-    spiceinit = root / SPICEINIT
-    if not spiceinit.is_file():
-        raise BuildError(f"missing {spiceinit}")
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + SPICEINIT_TAIL)
-    (folder / "sweep.sp").write_text(deck(sweep, grid, kit))
-    env = dict(os.environ, PDK_ROOT=str(root.parent), PDK=root.name, OMP_NUM_THREADS="1")
+    environment = {"PDK_ROOT": str(root.parent), "PDK": root.name}
     try:
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=SWEEP_TIMEOUT)
-    except FileNotFoundError:
-        raise BuildError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BuildError(f"sweep {sweep.name} timed out after {SWEEP_TIMEOUT} s, "
-                         f"see {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "sweep.log").write_text(log)
-    bad = [line[match.start():].strip() for line in log.splitlines()
-           for match in [ERROR_LINE.search(line)] if match]
-    if result.returncode != 0 or bad:
-        reason = bad[0] if bad else f"ngspice exit {result.returncode}"
-        raise BuildError(f"sweep {sweep.name} failed ({reason}), see {folder}/sweep.log")
+        spice.run(folder, "sweep", deck(sweep, grid, kit), kit_spiceinit(kit), f"sweep {sweep.name}",
+                  SWEEP_TIMEOUT, environment)
+    except spice.SpiceError as error:
+        raise BuildError(str(error)) from None
 
     blocks = []
     for index, run in enumerate(vds_runs(list(grid.vds))):

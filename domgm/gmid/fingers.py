@@ -7,7 +7,6 @@ import math
 import numbers
 import os
 import shutil
-import subprocess
 import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -17,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 import domgm
+from domgm import files, spice
 from domgm.gmid import build
 
 SWEEP_TIMEOUT = 120
@@ -216,28 +216,13 @@ def run_job(job, definition, kit, workroot):
     """Both sweeps of one deck: (junction array, gate array, seconds)."""
     started = time.perf_counter()
     folder = Path(workroot) / job.folder
-    folder.mkdir(parents=True, exist_ok=True)
     root = build.kit_root(kit)
-    spiceinit = root / build.SPICEINIT
-    if not spiceinit.is_file():
-        raise FingerError(f"missing {spiceinit}")
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + build.SPICEINIT_TAIL)
-    (folder / "fingers.sp").write_text(deck(job, definition, kit))
-    env = dict(os.environ, PDK_ROOT=str(root.parent), PDK=root.name, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "fingers.sp"], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=SWEEP_TIMEOUT)
-    except FileNotFoundError:
-        raise FingerError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise FingerError(f"{job.name} timed out after {SWEEP_TIMEOUT} s, see {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "fingers.log").write_text(log)
-    bad = [line[match.start():].strip() for line in log.splitlines()
-           for match in [build.ERROR_LINE.search(line)] if match]
-    if result.returncode != 0 or bad:
-        reason = bad[0] if bad else f"ngspice exit {result.returncode}"
-        raise FingerError(f"{job.name} failed ({reason}), see {folder}/fingers.log")
+        spiceinit = build.kit_spiceinit(kit)
+        spice.run(folder, "fingers", deck(job, definition, kit), spiceinit, job.name, SWEEP_TIMEOUT,
+                  {"PDK_ROOT": str(root.parent), "PDK": root.name})
+    except (build.BuildError, spice.SpiceError) as error:
+        raise FingerError(str(error)) from None
 
     arrays = []
     for sweep in ("junction", "gate"):
@@ -561,19 +546,6 @@ def measure(definition, kit, key, digests, jobs=None):
     return record
 
 
-def write_atomically(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-            stream.flush()
-            os.fsync(stream.fileno())
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
 
 
 def load(kit=None, cache=None, jobs=None, definition=MEASUREMENT):
@@ -590,5 +562,5 @@ def load(kit=None, cache=None, jobs=None, definition=MEASUREMENT):
             raise FingerError(f"unreadable {path} ({error}); remove it to measure "
                               "again") from None
     record = measure(definition, kit, key, model_digests(kit), jobs)
-    write_atomically(path, json.dumps(record, indent=1) + "\n")
+    files.write_atomically(path, json.dumps(record, indent=1) + "\n")
     return FingerCorrection(record)

@@ -1,20 +1,22 @@
 # ----------------------------------------------------------------------------
 # folded.py  PMOS-input folded cascode: bias point and predictions
 # ----------------------------------------------------------------------------
+import itertools
 import math
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 
-import numpy as np
 from scipy.optimize import root
 
 from domgm.mismatch import MismatchError
+from domgm.sizing import limits as limits_file
 from domgm.sizing import miller
 from domgm.sizing.devices import DeviceError, body_curves
 from domgm.sizing.miller import (BIAS_CURRENT, BOLTZMANN, FINGER_WIDTH, FREQUENCIES, HEADROOM,
                                  LOAD_CAPACITANCE, LOAD_RESISTANCE, NMOS, NOISE_FREQUENCY, PMOS,
-                                 REFERENCE_FINGERS, RIPPLE_FREQUENCY, VCM, VDD, ModelError,
-                                 OperatingPoint, Prediction, crossings, rejection)
+                                 REFERENCE_FINGERS, VCM, VDD, ModelError,
+                                 OperatingPoint, crossings, prediction, tia_network_error)
 from domgm.sizing.network import Network
+from domgm.sizing.search import Evaluation
 
 BIAS_FINGERS = 2
 DIODE_FINGERS = 1
@@ -241,34 +243,15 @@ def predict(design, op, capacitances=None):
     gain_db, unity, margin = crossings(FREQUENCIES, loop_gain(circuit, FREQUENCIES)[None, :])
     if math.isnan(unity[0]):
         raise ModelError(f"{op.corner.name}: the loop gain never falls through unity")
-    return Prediction(
-        dc_gain_db=float(gain_db[0]),
-        ugb_mhz=float(unity[0]) / 1e6,
-        pm_deg=float(margin[0]),
-        en_1mhz_nv=input_noise(circuit, design, op, NOISE_FREQUENCY) * 1e9,
-        idd_ua=op.supply_current * 1e6,
-        psrr_1mhz_db=rejection(circuit, "Vvdd", RIPPLE_FREQUENCY),
-        psrr_vss_1mhz_db=rejection(circuit, "Vvss", RIPPLE_FREQUENCY),
-        sr_vus=op.currents["M5"] / LOAD_CAPACITANCE / 1e6,
-        dc_error_mv=abs(op.voltages["OUT"] - VCM) * 1e3,
-        headroom_mv=min(op.headroom().values()) * 1e3,
-        tail_v=op.voltages["TAIL"],
-    )
+    return prediction(circuit, op, (gain_db, unity, margin), input_noise(circuit, design, op, NOISE_FREQUENCY),
+                      op.currents["M5"] / LOAD_CAPACITANCE)
 
 
 def tia_error(design, op, tia, frequency, capacitances=None):
     """|20 log10 |Zt/Zt_ideal|| of the TIA network of domgm.tia around the op-amp."""
     circuit = network(design, op, load=(tia.load_resistance, tia.load_capacitance),
                       extra_nodes=("BB",), follower=False, capacitances=capacitances)
-    circuit.resistor("BB", "0", tia.source_resistance)
-    circuit.capacitor("BB", "0", tia.baseband_capacitance)
-    circuit.resistor("BB", "INN", tia.series_resistance)
-    circuit.resistor("OUT", "INN", tia.feedback_resistance)
-    circuit.capacitor("OUT", "INN", tia.feedback_capacitance)
-    response = circuit.solve([frequency], {"BB": 1.0})
-    source = 1 / (1 / tia.source_resistance + 2j * math.pi * frequency * tia.baseband_capacitance)
-    ideal = -tia.feedback_impedance(frequency) * source / (source + tia.series_resistance)
-    return abs(20 * math.log10(abs(response["OUT"][0] / ideal)))
+    return tia_network_error(circuit, tia, frequency)
 
 
 def offset_sigma(pelgrom, design, op):
@@ -285,7 +268,6 @@ def offset_sigma(pelgrom, design, op):
     return math.sqrt(pair ** 2 + (gm3 / gm1 * sink) ** 2 + (gm11 / gm1 * mirror) ** 2)
 
 
-__all__ = ["Design", "operating_point", "predict", "tia_error", "offset_sigma", "asdict", "np"]
 
 
 # ---- search ----------------------------------------------------------------
@@ -313,8 +295,6 @@ TARGETS = ("ugb", "phase_margin", "noise_1mhz", "supply_current", "offset_sigma"
 
 
 def designs():
-    import itertools
-
     names = [name for name, _ in GRID]
     for values in itertools.product(*(axis for _, axis in GRID)):
         yield Design(**dict(zip(names, values)))
@@ -322,9 +302,6 @@ def designs():
 
 def evaluate(design, context):
     """Bias and predictions at every corner; margins of the rows the topology can meet."""
-    from domgm.sizing import limits as limits_file
-    from domgm.sizing.search import Evaluation
-
     rows = context.rows
     ops = {}
     for corner in context.mos_corners():

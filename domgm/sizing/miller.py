@@ -317,15 +317,22 @@ def predict(design, op, rz, cc, capacitances=None):
     gain_db, unity, margin = crossings(FREQUENCIES, loop)
     if math.isnan(unity[0]):
         raise ModelError(f"{op.corner.name}: the loop gain never falls through unity")
+    noise = input_noise(circuit, design, op, rz, NOISE_FREQUENCY, op.corner.temperature)
+    return prediction(circuit, op, (gain_db, unity, margin), noise, op.currents["M5"] / cc)
+
+
+def prediction(circuit, op, loop, noise, slew):
+    """Every predicted figure of a follower network, its loop read by crossings()."""
+    gain_db, unity, margin = loop
     return Prediction(
         dc_gain_db=float(gain_db[0]),
         ugb_mhz=float(unity[0]) / 1e6,
         pm_deg=float(margin[0]),
-        en_1mhz_nv=input_noise(circuit, design, op, rz, NOISE_FREQUENCY, op.corner.temperature) * 1e9,
+        en_1mhz_nv=noise * 1e9,
         idd_ua=op.supply_current * 1e6,
         psrr_1mhz_db=rejection(circuit, "Vvdd", RIPPLE_FREQUENCY),
         psrr_vss_1mhz_db=rejection(circuit, "Vvss", RIPPLE_FREQUENCY),
-        sr_vus=op.currents["M5"] / cc / 1e6,
+        sr_vus=slew / 1e6,
         dc_error_mv=abs(op.voltages["OUT"] - VCM) * 1e3,
         headroom_mv=min(op.headroom().values()) * 1e3,
         tail_v=op.voltages["TAIL"],
@@ -336,6 +343,11 @@ def tia_error(design, op, rz, cc, tia, frequency, capacitances=None):
     """|20 log10 |Zt/Zt_ideal|| of the TIA network of domgm.tia around the op-amp."""
     circuit = network(design, op, rz, cc, load=(tia.load_resistance, tia.load_capacitance),
                       extra_nodes=("BB",), follower=False, capacitances=capacitances)
+    return tia_network_error(circuit, tia, frequency)
+
+
+def tia_network_error(circuit, tia, frequency):
+    """The TIA error of an op-amp network that has a free node BB and no probe."""
     circuit.resistor("BB", "0", tia.source_resistance)
     circuit.capacitor("BB", "0", tia.baseband_capacitance)
     circuit.resistor("BB", "INN", tia.series_resistance)

@@ -2,12 +2,10 @@
 # run.py  domgm size: search, sizing.json and views
 # ----------------------------------------------------------------------------
 import json
-import os
-import tempfile
 import time
 from pathlib import Path
 
-from domgm import mismatch
+from domgm import files, mismatch
 from domgm import passives as passive_values
 from domgm import schematic
 from domgm import spec as receiver
@@ -79,11 +77,23 @@ def context(spec_path, limits_path, cell=CELL):
 
 
 # ---- sizing.json -----------------------------------------------------------
+def device_records(design):
+    return [{"name": name, "model": model, "role": role, "l_um": length, "fingers": count,
+             "d": drain, "g": gate, "s": source, "b": bulk}
+            for name, model, role, length, count, drain, gate, source, bulk in design.devices()]
+
+
+def targets(loaded):
+    return {
+        "a0_tia_db": round(loaded.requirement.a0_db, 3),
+        "gbw_mhz": round(loaded.requirement.gbw / 1e6, 3),
+        "tia_load_ohm": round(loaded.requirement.load_dc, 1),
+    }
+
+
 def sizing_record(loaded, best, results, spec_path):
     design = best.design
-    devices = [{"name": name, "model": model, "role": role, "l_um": length, "fingers": count,
-                "d": drain, "g": gate, "s": source, "b": bulk}
-               for name, model, role, length, count, drain, gate, source, bulk in design.devices()]
+    devices = device_records(design)
     return {
         "cell": CELL,
         "source": f"domgm size {spec_path}",
@@ -94,11 +104,7 @@ def sizing_record(loaded, best, results, spec_path):
                "bends": 0, "plus": "CC_A", "minus": "CC_B", "bulk": "VSS"},
         "cc": {"name": "CC", "model": "cap_cmim", "w_um": design.cc_side, "l_um": design.cc_side,
                "top": "CC_B", "bottom": "OUT"},
-        "targets": {
-            "a0_tia_db": round(loaded.requirement.a0_db, 3),
-            "gbw_mhz": round(loaded.requirement.gbw / 1e6, 3),
-            "tia_load_ohm": round(loaded.requirement.load_dc, 1),
-        },
+        "targets": targets(loaded),
         "search": {
             "grid": {name: list(axis) for name, axis in search.GRID},
             "cc_side_um": [search.CC_SIDES[0], search.CC_SIDES[-1]],
@@ -117,20 +123,14 @@ def sizing_record(loaded, best, results, spec_path):
 
 
 def folded_record(loaded, best, results, spec_path):
-    devices = [{"name": name, "model": model, "role": role, "l_um": length, "fingers": count,
-                "d": drain, "g": gate, "s": source, "b": bulk}
-               for name, model, role, length, count, drain, gate, source, bulk in best.design.devices()]
+    devices = device_records(best.design)
     return {
         "cell": "folded_ota",
         "source": f"domgm size {spec_path} --cell folded_ota",
         "finger_width_um": int(miller.FINGER_WIDTH),
         "ports": PORTS,
         "devices": devices,
-        "targets": {
-            "a0_tia_db": round(loaded.requirement.a0_db, 3),
-            "gbw_mhz": round(loaded.requirement.gbw / 1e6, 3),
-            "tia_load_ohm": round(loaded.requirement.load_dc, 1),
-        },
+        "targets": targets(loaded),
         "search": {
             "grid": {name: list(axis) for name, axis in folded.GRID},
             "rows": list(folded.TARGETS),
@@ -144,13 +144,7 @@ def folded_record(loaded, best, results, spec_path):
 
 
 def write_json(record, path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
-    os.chmod(temporary, 0o644)
-    with os.fdopen(handle, "w") as stream:
-        json.dump(record, stream, indent=2, default=float)
-        stream.write("\n")
-    os.replace(temporary, path)
+    files.write_atomically(path, json.dumps(record, indent=2, default=float) + "\n")
 
 
 def size(spec_path, limits_path, out_dir, jobs=None, cell=CELL):

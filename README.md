@@ -38,7 +38,7 @@ Other targets are `make tables`, `make size`, `make gaincheck`, `make netlist`,
 `make layout`, `make views`, `make schematic` and `make spec`. The committed
 design/CELL/sizing.json of each cell is the output of `make size`, copied from
 build/size/CELL/, and signoff holds the two equal. `python3 -m
-domgm.gmid.plot` redraws the gm/ID plots of doc/gmid_tables.md. The sizing also
+domgm.gmid.plot` redraws the plots of the gm/ID tables note. The sizing also
 measures, and caches beside the tables, the rppd and cap_cmim values at every
 corner (`python3 -m domgm.passives`), the capacitance change with finger count
 and the Pelgrom coefficients of both devices.

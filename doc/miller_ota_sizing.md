@@ -47,8 +47,8 @@ cap_wcs), as domgm measures them.
 The sizing reads the op-amp specification that `domgm spec` derives from the
 receiver spec (A0 of 48.38 dB into the TIA's 1148 ohm, GBW of 27.72 MHz and
 the TIA error limits), and the rows and corners of
-signoff/miller_ota.limits.toml. The devices come from the gm/ID tables of
-doc/gmid_tables.md. The values of rppd and cap_cmim at each section and
+signoff/miller_ota.limits.toml. The devices come from the gm/ID tables (gm/ID
+tables, section 2). The values of rppd and cap_cmim at each section and
 temperature, the change of each capacitance with the finger count, and the
 Pelgrom coefficients of both devices are measured by ngspice from the kit's
 own models and cached beside the tables (domgm/passives.py,
@@ -247,7 +247,8 @@ UGB and 2 to 4 degrees of margin. At the schematic the balanced optimum of
 the grid has about 12 % on both rows, which after extraction leaves 5 % on
 UGB and 9 % on the margin. A UGB target of 44 MHz after extraction would ask
 for 47.8 MHz at the schematic, which costs the fast pairing more margin than
-it has.
+it has. The folded-cascode rival is set beside this op-amp in folded_ota
+sizing, section 4.
 
 The VSS rejection misses 40 dB at five corners (36.8 dB at worst). It is
 about 20 log10 of the UGB over 1 MHz at the slowest corners, so it cannot

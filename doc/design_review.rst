@@ -53,9 +53,9 @@ The table below lists the findings of the first review.
        1 kohm; 54.7 dB on the bench gives 43.8 dB in the TIA.
      - The derived A0 uses the real TIA load; the tia bench prints the
        transimpedance error at DC and at the channel edge at every corner.
-     - benches/tia.sp in signoff (rows tia_error_dc and tia_error_edge); a
+     - The tia bench in signoff (rows tia_error_dc and tia_error_edge); a
        unit check of domgm.tia against it.
-     - yes (benches/tia.sp; tests/test_tia.py runs it on the derived amplifier)
+     - yes (the tia bench; tests/test_tia.py runs it on the derived amplifier)
    * - O4
      - medium
      - The slice's switches have almost no drive with their source at 0.6 V.
@@ -180,7 +180,7 @@ simulated for them by the reviewers.
      - The TIA error 20 log10 abs(T/(1 + T)) is negative whenever gain is
        lost, so the max-only rows tia_error_dc and tia_error_edge passed any
        loss (a DC loop gain of 10 prints -0.83 dB).
-     - benches/tia.sp prints the absolute value of the error in dB, taken
+     - The tia bench prints the absolute value of the error in dB, taken
        against the same network around an ideal amplifier.
      - tests/test_benches.py: a behavioural amplifier with a known 3 dB loss
        at the edge and one with 0.83 dB at DC must read above their limits.
@@ -241,7 +241,7 @@ netlist), unless a row names another run.
      - The open-loop bench leaves the input pair's gate capacitance off OUT
        and reads the margin 3 to 4 degrees high.
      - phase_margin, ugb and dc_gain come from the loop gain of the
-       unity-gain follower, broken by Tian's probe at INN (benches/ac.sp).
+       unity-gain follower, broken by Tian's probe at INN (the ac bench).
      - tests/test_bench_circuit.py: at tt on the schematic of the tool's
        sizing the probe reads 71.78 degrees, the open-loop deck 75.88 degrees
        bare and 71.76 degrees with the measured 0.549 pF of INN added to OUT

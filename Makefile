@@ -35,7 +35,7 @@ tables:
 # and the xschem netlist.
 SPEC      := specs/halow_zif4.yaml
 BENCHES   := ac noise op offset psrr cmrr slew tia
-TEMPLATES := $(wildcard templates/*.j2 templates/benches/*.j2)
+TEMPLATES := $(wildcard templates/*.sch.j2 templates/*.sym.j2 templates/benches/*.j2)
 SIZER     := $(SPEC) $(wildcard domgm/sizing/*.py) domgm/passives.py domgm/mismatch.py \
              domgm/gmid/fingers.py domgm/gmid/lookup.py
 
@@ -98,10 +98,14 @@ include $(wildcard mk/*.mk)
 
 # ---- sign-off --------------------------------------------------------------
 # Both cells are signed off even when the first fails, so one run reports both.
+# The results tables, datasheets and the behavioural model are then held to
+# the figures of these runs, each check running whatever the others gave.
 signoff: tables size netlist layout views gaincheck
 	@status=0; \
 	signoff run signoff/$(CELL).toml || status=1; \
 	signoff run signoff/$(RIVAL).toml || status=1; \
+	$(MAKE) --no-print-directory docscheck || status=1; \
+	$(MAKE) --no-print-directory vacheck || status=1; \
 	exit $$status
 
 # ---- tests -----------------------------------------------------------------

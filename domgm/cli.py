@@ -12,6 +12,7 @@ from domgm import tia
 from domgm.gmid import build as gmid
 
 DEFAULT_OUT = Path("build/spec")
+CELLS       = ("miller_ota", "folded_ota")
 
 
 # ---- report ----------------------------------------------------------------
@@ -189,6 +190,30 @@ def command_size(arguments):
     return 0
 
 
+def command_report(arguments):
+    from domgm import report
+
+    try:
+        path = report.write_report(arguments.cell, out=Path(arguments.out))
+    except report.ReportError as error:
+        print(f"domgm report: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+    return 0
+
+
+def command_datasheet(arguments):
+    from domgm import datasheet, report
+
+    try:
+        path = datasheet.write_datasheet(arguments.cell, out=Path(arguments.out))
+    except report.ReportError as error:
+        print(f"domgm datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path} and its plots")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="domgm")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -220,6 +245,19 @@ def main(argv=None):
     size_parser.add_argument("--jobs", type=process_count, default=None,
                              help="parallel designs (default: the number of cores)")
     size_parser.set_defaults(handler=command_size)
+
+    report_parser = commands.add_parser(
+        "report", help="results table of a cell from its sign-off run")
+    report_parser.add_argument("cell", choices=CELLS, help="cell to report")
+    report_parser.add_argument("--out", default="doc", help="folder of results_CELL.md")
+    report_parser.set_defaults(handler=command_report)
+
+    datasheet_parser = commands.add_parser(
+        "datasheet", help="datasheet and plots of a cell from its sign-off run")
+    datasheet_parser.add_argument("cell", choices=CELLS, help="cell to describe")
+    datasheet_parser.add_argument("--out", default="doc",
+                                  help="folder of datasheet_CELL.md and its plots")
+    datasheet_parser.set_defaults(handler=command_datasheet)
 
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)

@@ -12,6 +12,7 @@ from domgm.sizing import gaincheck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
 SIZING = ROOT / "design" / "miller_ota" / "sizing.json"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ff_cold_rc", "ss_hot_rc"]
 
@@ -56,7 +57,7 @@ def test_prediction_without_simulation_fails():
 
 # ---- simulated figures -----------------------------------------------------
 def test_values_are_read_for_every_corner():
-    gains = gaincheck.simulated_gains(CASES / "gaincheck_values.csv", CORNERS)
+    gains = gaincheck.simulated_gains(FIXTURES / "gaincheck_values.csv", CORNERS)
     assert set(CORNERS) <= set(gains)
 
 
@@ -88,14 +89,14 @@ def test_missing_file_fails(tmp_path):
 
 # ---- command ---------------------------------------------------------------
 def test_committed_sizing_passes_on_its_schematic_run():
-    result = run(SIZING, CASES / "gaincheck_values.csv")
+    result = run(SIZING, FIXTURES / "gaincheck_values.csv")
     assert result.returncode == 0, result.stderr
     assert "within 0.5 dB at every corner" in result.stdout
-    assert f"against {CASES / 'gaincheck_values.csv'}" in result.stdout
+    assert f"against {FIXTURES / 'gaincheck_values.csv'}" in result.stdout
 
 
 def test_simulation_shifted_past_the_tolerance_fails(tmp_path):
-    gains = gaincheck.simulated_gains(CASES / "gaincheck_values.csv", CORNERS)
+    gains = gaincheck.simulated_gains(FIXTURES / "gaincheck_values.csv", CORNERS)
     gains["ss_hot"] += 0.6
     path = write_values(tmp_path / "values.csv", gains)
     result = run(SIZING, path)
@@ -104,6 +105,6 @@ def test_simulation_shifted_past_the_tolerance_fails(tmp_path):
 
 
 def test_garbled_sizing_fails():
-    result = run(CASES / "sizing_garbled.json", CASES / "gaincheck_values.csv")
+    result = run(CASES / "sizing_garbled.json", FIXTURES / "gaincheck_values.csv")
     assert result.returncode == 1
     assert "dc-gain check failed" in result.stderr

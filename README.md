@@ -27,11 +27,17 @@ same from the work tree.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the tables, sizes both cells, netlists their schematics, draws the layout of miller_ota, runs the DC-gain prediction check and runs `signoff run` on signoff/miller_ota.toml and signoff/folded_ota.toml |
+| `make` | builds the tables, sizes both cells, netlists their schematics, draws the layout of miller_ota, runs the DC-gain prediction check, runs `signoff run` on signoff/miller_ota.toml and signoff/folded_ota.toml, then `make docscheck` and `make vacheck` on those runs |
 | `make test` | builds the tables, sizes, runs the pytest suite, then the same build and sign-off, and prints signoff/pending |
 | `domgm spec specs/halow_zif4.yaml` | checks a receiver spec, prints its baseband numbers and the derived op-amp specification, and writes build/spec/halow_zif4.json; the binding rows come from signoff/miller_ota.limits.toml of the work tree, or from the file given with `--limits` |
 | `domgm tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of cornerMOSlv, or reuses them from `${XDG_CACHE_HOME:-~/.cache}/domgm` |
 | `domgm size specs/halow_zif4.yaml [--cell folded_ota]` | sizes miller_ota (or folded_ota) from the tables over every corner and writes build/size/CELL/sizing.json with its schematic and symbol; exits non-zero, after writing them, when the chosen design breaks a rule |
+| `domgm report CELL` | writes doc/results_CELL.md from the last sign-off run in build/signoff/CELL: each row at each corner with its limit and its predicted, schematic and extracted figures, the margin and the prediction error |
+| `domgm datasheet CELL` | writes doc/datasheet_CELL.md and its PNG plots from the same run: circuit, ports, conditions, figures over corners and Monte Carlo, loop gain, noise density, step response and the offset histogram |
+| `make docs` | runs the schematic benches of miller_ota (`make schematicsim`), then the report and datasheet of both cells into doc/ |
+| `make docscheck` | rebuilds the four documents into build/docs and fails when a figure differs from the committed copy by more than 1 %, or 0.1 dB for a figure in dB |
+| `python3 -m domgm.behaviour write --run build/signoff/miller_ota` | writes va/miller_ota.va, the behavioural Verilog-A model, with its parameters fitted at tt to the extracted netlist of that run |
+| `make vacheck` | compiles va/miller_ota.va with OpenVAF and holds the model's DC gain, UGB, phase margin and noise at 1 MHz to the extracted netlist's at tt (1 dB, 10 %, 5 degrees, 10 %) |
 | `python3 -m domgm.render SIZING OUT_DIR` | renders the schematic, symbol and benches of the cell that SIZING names (miller_ota or folded_ota) from templates/ into OUT_DIR; `make render` does so for design/CELL/ of both cells |
 
 Other targets are `make tables`, `make size`, `make gaincheck`, `make netlist`,
@@ -54,7 +60,8 @@ image; .ci/run installs the Python packages.
 | xschem | schematic and netlist |
 | Magic, KLayout | layout, GDS fix-up |
 | `signoff` | DRC, LVS, extraction and the specification over corners and mismatch |
-| Python 3.11 with numpy, scipy, PyYAML, jinja2, matplotlib; pytest for the tests | domgm and its tests |
+| OpenVAF | compiles the behavioural Verilog-A model |
+| Python 3.11 with numpy, scipy, pandas, PyYAML, jinja2, matplotlib; pytest for the tests | domgm and its tests |
 
 `signoff` is the project's sign-off. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -69,7 +76,9 @@ listed in signoff/pending, which CI prints at the end of every run.
 | templates/ | jinja2 templates of the schematic, symbol and benches |
 | layout/ | Magic generator and KLayout fix-up |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | sizing notes of both cells, gm/ID tables, review table |
+| doc/ | sizing notes of both cells, gm/ID tables, review table, and the generated results tables and datasheets |
+| va/ | behavioural Verilog-A model of miller_ota, generated |
+| mk/ | make fragments of the documents and the behavioural model |
 | specs/ | receiver specs (YAML) |
 | lef/ | committed LEF of miller_ota |
 | tests/ | pytest; cases/ own inputs, fixtures/ files from elsewhere, faults/ planted bugs |

@@ -73,6 +73,11 @@ about 15 s on 8 cores.
 
 ## 3 Figures
 
+The table of this section is kept as the design review read it, with the run it
+names. The generated results table of folded_ota (`domgm report folded_ota`), which
+CI holds to every sign-off run, carries the same columns for the latest run,
+and the generated datasheet of folded_ota (`domgm datasheet folded_ota`) its plots.
+
 The table below sets the predicted figures beside the schematic's at the
 seven corners of signoff/folded_ota.limits.toml. The schematic figures come
 from `signoff run signoff/folded_ota.toml`, which measures the rival on its

@@ -153,6 +153,11 @@ refuse to finish if a design of the grid held it.
 
 ## 3 Figures
 
+The table of this section is kept as the design review read it, with the run it
+names. The generated results table of miller_ota (`domgm report miller_ota`), which
+CI holds to every sign-off run, carries the same columns for the latest run,
+and the generated datasheet of miller_ota (`domgm datasheet miller_ota`) its plots.
+
 The table below sets each predicted figure beside two simulations at the
 seven corners of signoff/miller_ota.limits.toml. The predicted figures are
 those of design/miller_ota/sizing.json. The schematic figures come from

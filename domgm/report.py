@@ -113,12 +113,21 @@ def git(root, *arguments):
     return result.stdout
 
 
+# Files written from a sign-off run, which leave the tree of that run as it was.
+GENERATED = ("doc/results_*.md", "doc/datasheet_*.md", "doc/datasheet_*.png", "va/*.va")
+
+
 def run_of(report, root="."):
-    """Commit and state of the work tree, and the date of the report file."""
+    """Commit and state of the work tree, and the date of the report file.
+
+    The documents and the model written from the run are left out of the
+    state, so the second document of a run names the same tree as the first.
+    """
     if not Path(report).is_file():
         raise ReportError(f"missing report {report}; run signoff run first")
     commit = git(root, "rev-parse", "--short=7", "HEAD").strip()
-    dirty = bool(git(root, "status", "--porcelain").strip())
+    exclude = [f":(exclude,glob){pattern}" for pattern in GENERATED]
+    dirty = bool(git(root, "status", "--porcelain", "--", ".", *exclude).strip())
     return Run(commit, dirty, file_date(report))
 
 

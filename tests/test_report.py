@@ -296,3 +296,39 @@ def test_check_command(tmp_path, capsys):
     assert report.main(arguments) == 0
     assert report.main(arguments + ["datasheet_cell.md"]) == 1
     assert "missing document" in capsys.readouterr().err
+
+
+# ---- state of the work tree ------------------------------------------------
+def scratch_tree(folder):
+    """A git repository with one committed source, document and model."""
+    for path in ("domgm/x.py", "doc/results_cell.md", "doc/datasheet_cell.md",
+                 "doc/datasheet_cell_loop.png", "doc/note.md", "va/cell.va"):
+        (folder / path).parent.mkdir(parents=True, exist_ok=True)
+        (folder / path).write_text("one\n")
+    (folder / "report.json").write_text("{}\n")
+    for arguments in (["init", "-q"], ["add", "-A"],
+                      ["-c", "user.name=test", "-c", "user.email=test@invalid",
+                       "commit", "-q", "-m", "scratch"]):
+        report.git(folder, *arguments)
+    return folder
+
+
+def test_clean_tree_names_its_commit(tmp_path):
+    folder = scratch_tree(tmp_path)
+    run = report.run_of(folder / "report.json", folder)
+    assert not run.dirty and len(run.commit) == 7
+
+
+@pytest.mark.parametrize("path", ["doc/results_cell.md", "doc/datasheet_cell.md",
+                                  "doc/datasheet_cell_loop.png", "va/cell.va"])
+def test_documents_of_the_run_leave_the_tree_clean(tmp_path, path):
+    folder = scratch_tree(tmp_path)
+    (folder / path).write_text("two\n")
+    assert not report.run_of(folder / "report.json", folder).dirty
+
+
+@pytest.mark.parametrize("path", ["domgm/x.py", "doc/note.md", "domgm/new.py"])
+def test_any_other_change_makes_the_tree_dirty(tmp_path, path):
+    folder = scratch_tree(tmp_path)
+    (folder / path).write_text("two\n")
+    assert report.run_of(folder / "report.json", folder).dirty

@@ -56,11 +56,11 @@ def osdi(tmp_path_factory):
 def test_figures_are_read_at_tt_in_si_units():
     figures = behaviour.read_figures(VALUES)
     assert figures["dc_gain"] == pytest.approx(57.5302)
-    assert figures["ugb"] == pytest.approx(58.99047e6)
-    assert figures["phase_margin"] == pytest.approx(67.773124842)
-    assert figures["noise_1mhz"] == pytest.approx(6.6497621444e-9)
-    assert figures["supply_current"] == pytest.approx(702.2240377e-6)
-    assert figures["dc_error"] == pytest.approx(0.54598026308e-3)
+    assert figures["ugb"] == pytest.approx(58.99052e6)
+    assert figures["phase_margin"] == pytest.approx(67.774024842)
+    assert figures["noise_1mhz"] == pytest.approx(6.649762141e-9)
+    assert figures["supply_current"] == pytest.approx(702.22403744e-6)
+    assert figures["dc_error"] == pytest.approx(0.54598026318e-3)
 
 
 def test_missing_values_file_fails(tmp_path):

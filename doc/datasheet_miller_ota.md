@@ -2,7 +2,7 @@
 
 miller_ota is the two-stage Miller op-amp of the receiver's baseband TIA. A PMOS input pair at VCM = 0.4 V drives an NMOS mirror load, and an NMOS common-source stage with a PMOS current source drives OUT. Cc in series with Rz compensates the loop from the first stage's output to OUT. A PMOS reference diode takes the 10 uA drawn from IBIAS and sets the tail and output sources by finger count.
 
-Every figure of this datasheet was measured by `signoff run signoff/miller_ota.toml` on the extracted layout (RC). The run was made in the work tree at commit 029b5b5 with uncommitted changes, and its report is dated 2026-12-21 23:41 UTC. signoff 1.6c gave the verdict PASS.
+Every figure of this datasheet was measured by `signoff run signoff/miller_ota.toml` on the extracted layout (RC). The run was made in the work tree at commit e2e7795, and its report is dated 2026-12-22 00:28 UTC. signoff 1.6c gave the verdict PASS.
 
 ## 1 Circuit
 

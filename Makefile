@@ -80,12 +80,13 @@ gaincheck: build/netlist/$(CELL).spice
 
 # ---- layout ----------------------------------------------------------------
 MAGICRC    := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_LIB := $(wildcard layout/lib/*.tcl)
 
 layout: build/gds/$(CELL).gds build/lef/$(CELL).lef
 
 # Magic draws the cell and its LEF in one run, then fixup.py adds rppd's
 # EXTBlock and rewrites the GDS without timestamps.
-build/gds/$(CELL).gds build/lef/$(CELL).lef &: layout/$(CELL).tcl layout/fixup.py design/$(CELL)/sizing.json
+build/gds/$(CELL).gds build/lef/$(CELL).lef &: layout/$(CELL).tcl $(LAYOUT_LIB) layout/fixup.py design/$(CELL)/sizing.json
 	@mkdir -p build/gds build/lef
 	rm -f build/gds/$(CELL).gds build/lef/$(CELL).lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(CELL).tcl </dev/null >build/gds/$(CELL).log 2>&1 \

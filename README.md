@@ -41,7 +41,8 @@ same from the work tree.
 | `python3 -m domgm.render SIZING OUT_DIR` | renders the schematic, symbol and benches of the cell that SIZING names (miller_ota or folded_ota) from templates/ into OUT_DIR; `make render` does so for design/CELL/ of both cells |
 
 Other targets are `make tables`, `make size`, `make gaincheck`, `make netlist`,
-`make layout`, `make views`, `make schematic` and `make spec`. The committed
+`make layout`, `make layoutplot` (the floorplan picture of the miller_ota design note), `make views`,
+`make schematic` and `make spec`. The committed
 design/CELL/sizing.json of each cell is the output of `make size`, copied from
 build/size/CELL/, and signoff holds the two equal. `python3 -m
 domgm.gmid.plot` redraws the plots of the gm/ID tables note. The sizing also
@@ -74,7 +75,7 @@ listed in signoff/pending, which CI prints at the end of every run.
 | domgm/ | the Python package |
 | design/miller_ota/, design/folded_ota/ | sizing.json, and the schematic, symbol and ngspice benches rendered from it |
 | templates/ | jinja2 templates of the schematic, symbol and benches |
-| layout/ | Magic generator and KLayout fix-up |
+| layout/ | Magic script of miller_ota and its procedure library (lib/), KLayout fix-up and floorplan picture |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | sizing notes of both cells, gm/ID tables, review table, and the generated results tables and datasheets |
 | va/ | behavioural Verilog-A model of miller_ota, generated |

@@ -267,3 +267,32 @@ voltage source with a single pole, while the signal current through R_F also
 flows into the op-amp's 4.7 kohm output resistance, and a Thevenin op-amp of
 that resistance gives exactly the model's 0.127 dB. A low-voltage cascode
 load, which would add about 7 dB, lacks the headroom (section 2.5).
+
+## 6 Layout
+
+The layout is drawn in Magic by layout/miller_ota.tcl from the committed
+sizing, on the placement and routing procedures of layout/lib/place.tcl, which
+the folded cascode will share. Its floorplan is shown below. The picture is generated from the GDS by KLayout
+(`make layoutplot`), with the kit's layer colours.
+
+![miller_ota floorplan](layout_miller_ota.png)
+
+The rows are listed below from the bottom of the cell up. The input pair is
+split into two rows of four segments each (M1 M2 M2 M1 under M2 M1 M1 M2), so
+both halves share one centroid, and the load mirror is interdigitated in
+pairs of fingers (M3 M4 M4 M3). M6 and M7 are each split in halves, and the
+second halves stand beside the pair.
+
+| Row | Devices, left to right | Bulk |
+|---|---|---|
+| 1 | M3 and M4 interdigitated, M6a | VSS |
+| 2 | M1 and M2 (first centroid row), M7b | TAIL, VDD |
+| 3 | M2 and M1 (second centroid row), M6b | TAIL, VSS |
+| 4 | M8, M5, M7a | VDD |
+
+The guard ring encloses rows 2 and 3 of the input pair only. RZ stands in a
+column right of the rows, and CC to its right with a VSS plate on Metal4
+under its bottom plate. CC_B runs up the RZ column on Metal3 with a VSS
+shield, and CC_A on a Metal5 trunk without one. The ring round the whole
+first stage and the shield of CC_A are still open items of the
+specification.

@@ -116,6 +116,7 @@ test:
 	$(MAKE) --no-print-directory tables || status=1; \
 	$(MAKE) --no-print-directory size || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory layoutcheck || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -26,131 +26,157 @@ if {[catch {
     load $CELL
     box values 0 0 0 0
 
-    # Rows from the bottom: NMOS (VSS), the input pair (TAIL), PMOS sources (VDD).
-    # The pair is a 2-D common centroid (ABBA over BAAB) when its finger count
-    # splits into four even segments; otherwise it is drawn as two devices.
-    # M7 and M6 of 16 fingers or more are split in halves, the second halves
-    # beside the pair.
+    # The first stage (load mirror, input pair, tail source with the reference
+    # diode) stands on the left inside one p+ ring; the second stage (M6, M7)
+    # stands on the right, past a corridor that carries the shielded CC_A
+    # spine. Rows from the bottom: NMOS on VSS, the pair on TAIL, PMOS on VDD.
+    split_parts M6 2 16
+    split_parts M7 3 48
+    set second [list {*}$PARTS(M6) {*}$PARTS(M7)]
+    set outside [lmap name $second {list [list plain [list $name] [dict get $DEV($name) b]]}]
+
+    # Load mirror: two rows, ABBAAB over BAABBA in units of two fingers.
+    set load_fingers [dict get $DEV(M3) fingers]
+    if {[matched M3 M4 4]} {
+        set half [expr {$load_fingers / 2}]
+        set inside [list [list [list shared M3M4_1 VSS [interdigitated_segments M3 M4 $half]]] \
+                         [list [list shared M3M4_2 VSS [interdigitated_segments M4 M3 $half]]]]
+    } else {
+        set inside [list [list {plain {M3 M4} VSS}]]
+    }
+
+    # Input pair: a 2-D common centroid (ABBA over BAAB) when its finger count
+    # splits into four even segments, otherwise two plain devices.
     set pair_fingers [dict get $DEV(M1) fingers]
-    set centroid [expr {[matched M1 M2 4] && $pair_fingers >= 8}]
-    split_halves M6 16
-    split_halves M7 16
-    set M6b [lrange $HALVES(M6) 1 end]
-    set M7b [lrange $HALVES(M7) 1 end]
-
-    # The load mirror is interdigitated (ABBA in units of two fingers) when
-    # both halves have the same even finger count and length.
-    if {[matched M3 M4 2]} {
-        set segments [interdigitated_segments M3 M4 [dict get $DEV(M3) fingers]]
-        set bottom_row [list [list shared MIRROR VSS $segments] [list plain [lindex $HALVES(M6) 0] VSS]]
-    } else {
-        set bottom_row [list [list plain [list M3 M4 [lindex $HALVES(M6) 0]] VSS]]
-    }
-    set top_row_groups [list [list plain [list M8 M5 [lindex $HALVES(M7) 0]] VDD]]
-    if {$centroid} {
+    if {[matched M1 M2 4] && $pair_fingers >= 8} {
         lassign [centroid_segments M1 M2 $pair_fingers] pa pb
-        set first  [list [list shared PA TAIL $pa]]
-        set second [list [list shared PB TAIL $pb]]
-        if {$M7b ne ""} { lappend first  [list plain $M7b VDD] }
-        if {$M6b ne ""} { lappend second [list plain $M6b VSS] }
-        set rows [list $bottom_row $first $second $top_row_groups]
+        lappend inside [list [list shared M1M2_1 TAIL $pa]] [list [list shared M1M2_2 TAIL $pb]]
     } else {
-        set middle [list {plain {M1 M2} TAIL}]
-        if {$M7b ne ""} { lappend middle [list plain $M7b VDD] }
-        if {$M6b ne ""} { lappend middle [list plain $M6b VSS] }
-        set rows [list $bottom_row $middle $top_row_groups]
+        lappend inside [list {plain {M1 M2} TAIL}]
     }
 
-    set xmax [place_rows $rows TAIL]
+    # Tail source with the reference diode in its middle, dummies at both ends.
+    set tail_fingers [dict get $DEV(M5) fingers]
+    if {$tail_fingers % 4 == 0 && [dict get $DEV(M8) fingers] % 2 == 0 &&
+        [dict get $DEV(M5) l_um] == [dict get $DEV(M8) l_um]} {
+        set half [expr {$tail_fingers / 2}]
+        lappend inside [list [list shared M5M8 VDD [list [list M5 $half] [list M8 [dict get $DEV(M8) fingers]] [list M5 $half]]]]
+    } else {
+        lappend inside [list {plain {M8 M5} VDD}]
+    }
+
+    # Second-stage devices fill the outside column from the bottom, NMOS
+    # first; surplus parts go on the top row.
+    set rows {}
+    set count [llength $inside]
+    for {set i 0} {$i < $count} {incr i} {
+        set right {}
+        if {$i < [llength $outside]} { set right [lindex $outside $i] }
+        if {$i == $count - 1} {
+            foreach extra [lrange $outside $count end] { lappend right {*}$extra }
+        }
+        lappend rows [list [lindex $inside $i] $right]
+    }
+    place_rows $rows TAIL
     draw_rows
     bar_pins {TAIL VDD VSS} TAIL
 
-    # ---- guard ring --------------------------------------------------------
-    # The input pair sits in one n-well with an n+ ring inside its edge (tied
-    # to TAIL through the bottom bar) and a p+ ring outside (tied to the VSS
-    # rings of the NMOS row below by Metal1 stubs).
-    guard_ring TAIL
+    # ---- rings -------------------------------------------------------------
+    pair_well TAIL
+    set vss_left [first_stage_ring VSS]
 
     # ---- RZ and CC ---------------------------------------------------------
-    # RZ stands in a column between the rows and CC, its lower end (CC_A) at
-    # the height of the CC_A trunk. CC_B runs up the column on Metal3 inside
-    # a VSS shield to a via stack beside CC, then on TopMetal1 onto the plate.
+    # RZ stands at the right end of the bottom rows, CC beside it. CC_A reaches
+    # RZ's lower end from the spine through the shielded channel; CC_B is a
+    # via stack on RZ's upper end and a short TopMetal1 lead onto CC's plate.
     set rz [dict get $SIZING rz]
     set cc [dict get $SIZING cc]
     set rz_cell [rppd_cell [dict get $rz w_um] [dict get $rz l_um]]
     set cc_cell [mim_cell [dict get $cc w_um] [dict get $cc l_um]]
+    set outside_x1 [dict get $FRAME outside_x1]
+    set channel [expr {[dict get [lindex $ROW 0] cy] + $BAR_Y0 - 1.4}]
 
-    set top_row [lindex $ROW end]
-    set rows_top [expr {[dict get $top_row cy] + [dict get $top_row top]}]
-    set trunk(CC_A) [expr {-$BAR_Y0 + 1.3}]
     lassign [place $rz_cell 0 0 0] rx0 ry0 rx1 ry1
-    set rz_x [snap [expr {$xmax + 3.0 - $rx0}]]
-    set rz_y [snap [expr {$trunk(CC_A) + 1.0 - $ry0}]]
-    lassign [place $rz_cell $rz_x $rz_y] rx0 ry0 rx1 ry1
+    set rz_x [snap [expr {$outside_x1 - $rx1}]]
+    set rz_y [snap [expr {$channel + 1.6 - $ry0}]]
+    lassign [place $rz_cell $rz_x $rz_y 1 RZ] rx0 ry0 rx1 ry1
+    set cc_x0 [snap [expr {$rx1 + 1.6}]]
+    lassign [place_corner $cc_cell $cc_x0 [expr {$channel - 1.0}] CC] cx0 cy0 cx1 cy1
+    used metal5 [list $cx0 $cy0 $cx1 $cy1]
+    used metal6 [list $cx0 $cy0 $cx1 $cy1]
 
-    # CC_A: Metal2 down from the lower pad, via2, Metal3 pad
+    # CC_A lead: Metal2 down from the lower pad to the channel's end
     set half [expr {[dict get $rz w_um] / 2.0 - 0.07}]
     set yb [expr {$ry0 + 0.01}]
-    rect metal2 [expr {$rz_x - $half}] [expr {$yb - 1.6}] [expr {$rz_x + $half}] [expr {$yb + 0.3}]
-    rect via2 [expr {$rz_x - $half + 0.05}] [expr {$yb - 1.5}] [expr {$rz_x + $half - 0.05}] [expr {$yb - 0.5}]
-    set area [list [expr {$rz_x - $half - 0.2}] [expr {$yb - 1.6}] [expr {$rz_x + $half + 0.2}] [expr {$yb - 0.4}]]
-    rect metal3 {*}$area
-    add_pin CC_A $area
+    rect metal2 [expr {$rz_x - $half}] [expr {$channel - 0.5}] [expr {$rz_x + $half}] [expr {$yb + 0.3}]
+    rect via2 [expr {$rz_x - 0.5}] [expr {$channel - 0.4}] [expr {$rz_x + 0.5}] [expr {$channel + 0.4}]
+    rect metal3 [expr {$rz_x - 0.6}] [expr {$channel - 0.5}] [expr {$rz_x + 0.6}] [expr {$channel + 0.5}]
 
-    # CC right of the column, level with the rows' bottom
-    set wide 1.0
-    set cc_x0 [snap [expr {max($rx1, $rz_x + $wide + 0.4) + 3.0}]]
-    lassign [place_corner $cc_cell $cc_x0 0.0] cx0 cy0 cx1 cy1
-    set cc_x [expr {($cx0 + $cx1) / 2.0}]
-    set cc_y [expr {($cy0 + $cy1) / 2.0}]
-
-    # CC_B: via2 on the upper pad, Metal3 up to the via stack
+    # CC_B: stack over RZ's upper head, TopMetal1 onto CC's plate
     set yt [expr {$ry1 - 0.01}]
-    set sy1 [expr {max($yt + 2.6, $rows_top - 0.4)}]
-    set sy0 [expr {$sy1 - 2.0}]
-    set sx0 [expr {$rz_x - $wide}]
-    set sx1 [expr {$rz_x + $wide}]
-    rect metal2 [expr {$rz_x - $half}] [expr {$yt - 0.3}] [expr {$rz_x + $half}] [expr {$yt + 0.3}]
-    rect via2 [expr {$rz_x - 0.3}] [expr {$yt - 0.2}] [expr {$rz_x + 0.3}] [expr {$yt + 0.2}]
-    rect metal3 [expr {$rz_x - 0.3}] [expr {$yt - 0.3}] [expr {$rz_x + 0.3}] $sy1
-    foreach {metal via} {metal3 via3 metal4 via4} {
-        rect $metal $sx0 $sy0 $sx1 $sy1
-        rect $via [expr {$sx0 + 0.1}] [expr {$sy0 + 0.1}] [expr {$sx1 - 0.1}] [expr {$sy1 - 0.1}]
+    set s0 [expr {$yt - 2.0}]
+    set s1 [expr {$yt - 0.05}]
+    rect metal2 [expr {$rz_x - $half}] $s0 [expr {$rz_x + $half}] $s1
+    foreach {metal via} {metal3 via2 metal4 via3 metal5 via4} {
+        rect $metal [expr {$rz_x - 1.0}] $s0 [expr {$rz_x + 1.0}] $s1
+        rect $via [expr {$rz_x - 0.6}] [expr {$s0 + 0.2}] [expr {$rz_x + 0.6}] [expr {$s1 - 0.2}]
     }
-    rect metal5 [expr {$sx0 - 0.2}] [expr {$sy0 - 0.2}] [expr {$sx1 + 0.2}] [expr {$sy1 + 0.2}]
-    rect via5 [expr {$rz_x - 0.5}] [expr {($sy0 + $sy1) / 2.0 - 0.5}] [expr {$rz_x + 0.5}] [expr {($sy0 + $sy1) / 2.0 + 0.5}]
-    set stack [list [expr {$sx0 - 0.4}] [expr {$sy0 - 0.4}] [expr {$sx1 + 0.4}] [expr {$sy1 + 0.4}]]
-    rect metal6 {*}$stack
-    rect metal6 [lindex $stack 0] [lindex $stack 1] [expr {$cc_x + 1.4}] [lindex $stack 3]
-    rect metal6 [expr {$cc_x - 1.4}] [expr {min($cc_y, [lindex $stack 1])}] [expr {$cc_x + 1.4}] [lindex $stack 3]
-    tag CC_B metal6 $stack
+    rect via5 [expr {$rz_x - 0.35}] [expr {$s0 + 0.4}] [expr {$rz_x + 0.35}] [expr {$s1 - 0.4}]
+    set lead [list [expr {$rz_x - 1.0}] $s0 [expr {$cx0 + 1.5}] $s1]
+    rect metal6 {*}$lead
+    tag CC_B metal6 $lead
 
-    # Shield of the Metal3 run: VSS Metal3 on both sides, Metal4 over and
-    # Metal2 under (kept 0.25 um off the RZ pad), ending 2 um short of the via
-    # stack. It joins the VSS plate under CC through a Metal4 bridge.
-    shield_run VSS $rz_x $yt [expr {$sy0 - 2.0}] [expr {$cx0 + 2.5}]
-    lappend VERTICAL [list CC_B $sx0 $sx1 $sy0 $sy1]
-
-    # VSS plate under CC
-    mim_plate [lindex $BAR(VSS) 0] $cx0 $cy0 $cx1 $cy1
+    # VSS under the lead and the plate under CC, fed from the channel's wall
+    rect metal5 [expr {$rz_x + 1.25}] $s0 [expr {$cx0 - 0.25}] $s1
+    rect metal4 [expr {$rz_x + 1.25}] $s0 [expr {$cx0 + 2.3}] $s1
+    rect via4 [expr {$rz_x + 1.4}] [expr {$s0 + 0.15}] [expr {$cx0 - 0.4}] [expr {$s1 - 0.15}]
+    mim_plate $cx0 $cy0 $cx1 $cy1
 
     # ---- nets --------------------------------------------------------------
-    # Metal5 trunks run over the rows; OUT's also reaches CC's bottom plate.
-    set pair_row [lindex $ROW 1]
-    set trunk(OUT)  [expr {[dict get $pair_row cy] + $BAR_Y0 - $ROW_GAP / 2.0 - 0.6}]
-    route_nets {IBIAS TAIL N1 INN INP VDD VSS} [expr {[dict get $top_row cy] + 1.3}] 1.6
-    set cc_a_trunk [route_trunk CC_A $trunk(CC_A)]
-    set out_trunk [route_trunk OUT $trunk(OUT)]
-    rect metal5 [lindex $out_trunk 2] [lindex $out_trunk 1] [expr {$cx0 + 0.3}] [lindex $out_trunk 3]
+    # Nets inside the ring and IBIAS go on Metal4 verticals; CC_A on the
+    # shielded spine; OUT on wide verticals and a Metal5 run onto CC's bottom
+    # plate; VDD and VSS on TopMetal1 straps.
+    set spine [dict get $FRAME spine]
+    route_nets {TAIL N1 INN INP} [expr {[dict get [lindex $ROW end] cy] + 1.3}] 1.6
+    route_direct IBIAS [lmap pin $PIN(IBIAS) {if {[lindex $pin 0] < $spine} {set pin} else continue}]
+    route_direct IBIAS [lmap pin $PIN(IBIAS) {if {[lindex $pin 2] > $spine} {set pin} else continue}]
+    set channel [lindex [shielded_spine CC_A VSS $rz_x] 1]
+    rect metal4 [expr {$rz_x + 1.0}] [expr {$channel - 1.0}] [expr {$cx0 + 2.3}] [expr {$channel - 0.55}]
 
-    # ---- labels ------------------------------------------------------------
-    tag INP   metal3 $GATE_STRAP(INP) 1
-    tag INN   metal3 $GATE_STRAP(INN) 1
-    tag OUT   metal5 $out_trunk 1
-    tag IBIAS metal3 $GATE_STRAP(IBIAS) 1
-    tag VDD   metal2 [lindex $BAR(VDD) 0] 1
-    tag VSS   metal2 [lindex $BAR(VSS) 0] 1
-    tag CC_A  metal5 $cc_a_trunk
+    set out_x [strap_verticals OUT 4]
+    set out_row [lindex $ROW 1]
+    set out_y [expr {[dict get $out_row cy] + 1.3}]
+    set out_run [list [expr {[lindex $out_x 0] - 0.6}] [expr {$out_y - 0.6}] [expr {$cx0 + 1.5}] [expr {$out_y + 0.6}]]
+    rect metal5 {*}$out_run
+    foreach x $out_x { rect via4 [expr {$x - 0.5}] [expr {$out_y - 0.5}] [expr {$x + 0.5}] [expr {$out_y + 0.5}] }
+
+    # supply straps, joined at the sides
+    set vss_straps [supply_straps VSS [lindex $vss_left 0]]
+    set vdd_straps [supply_straps VDD]
+    foreach strap $vss_straps {
+        rect via5 [expr {$spine - 0.6}] [expr {[lindex $strap 1] + 0.5}] [expr {$spine + 0.6}] [expr {[lindex $strap 3] - 0.5}]
+    }
+    set outside_x0 [dict get $FRAME outside_x0]
+    set vdd_low  [tcl::mathfunc::min {*}[lmap strap $vdd_straps {lindex $strap 1}]]
+    set vdd_high [tcl::mathfunc::max {*}[lmap strap $vdd_straps {lindex $strap 3}]]
+    rect metal6 $outside_x0 $vdd_low [expr {$outside_x0 + 2.0}] $vdd_high
+    rect metal6 [expr {$outside_x1 - 2.0}] $vdd_low $outside_x1 $vdd_high
+    set vss_high [tcl::mathfunc::max {*}[lmap strap $vss_straps {lindex $strap 3}]]
+    set vss_low  [tcl::mathfunc::min {*}[lmap strap $vss_straps {lindex $strap 1}]]
+    set vss_right [tcl::mathfunc::max {*}[lmap strap $vss_straps {lindex $strap 2}]]
+    rect metal6 [expr {$vss_right - 2.0}] $vss_low $vss_right $vss_high
+
+    # ---- pins --------------------------------------------------------------
+    pin_pad INP   [lindex $GATE_STRAP(INP) end]
+    pin_pad INN   [lindex $GATE_STRAP(INN) end]
+    pin_pad IBIAS [lindex $GATE_STRAP(IBIAS) end]
+    set out_pad [list [expr {$rz_x - 4.0}] [expr {$out_y - 1.0}] [expr {$rz_x - 2.0}] [expr {$out_y + 1.0}]]
+    rect via5 [expr {$rz_x - 3.35}] [expr {$out_y - 0.35}] [expr {$rz_x - 2.65}] [expr {$out_y + 0.35}]
+    rect metal6 {*}$out_pad
+    tag OUT metal6 $out_pad 1
+    tag VDD metal6 [lindex $vdd_straps end] 1
+    tag VSS metal6 $vss_left 1
+    tag CC_A metal4 [list [expr {$spine - 0.3}] [expr {$channel - 0.3}] [expr {$spine + 0.3}] [expr {$channel + 0.3}]]
 
     # ---- write -------------------------------------------------------------
     select top cell

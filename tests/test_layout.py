@@ -25,3 +25,55 @@ def test_two_runs_give_the_same_gds(tmp_path):
     gds = build_layout(first)
     assert len(gds) > 0
     assert gds == build_layout(second)
+
+
+# ---- LEF pin access --------------------------------------------------------
+LEF = ROOT / "lef" / "miller_ota.lef"
+ABOVE = {"Metal1": "Metal2", "Metal2": "Metal3", "Metal3": "Metal4", "Metal4": "Metal5",
+         "Metal5": "TopMetal1", "TopMetal1": "TopMetal2", "TopMetal2": None}
+
+
+def lef_rects(text):
+    pins, obstructions = {}, []
+    pin, layer = None, None
+    for line in text.splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            pin = words[1]
+        elif words[0] == "OBS":
+            pin = None
+        elif words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] == "RECT":
+            rect = (layer, *map(float, words[1:5]))
+            if pin is None:
+                obstructions.append(rect)
+            else:
+                pins.setdefault(pin, []).append(rect)
+    return pins, obstructions
+
+
+def overlaps(a, b):
+    return a[1] < b[3] and b[1] < a[3] and a[2] < b[4] and b[2] < a[4]
+
+
+def test_every_port_has_an_open_pin_in_the_lef():
+    pins, obstructions = lef_rects(LEF.read_text())
+    assert set(pins) == {"INP", "INN", "OUT", "IBIAS", "VDD", "VSS"}
+    for name, rects in pins.items():
+        for rect in rects:
+            above = ABOVE[rect[0]]
+            blocked = [obstruction for obstruction in obstructions
+                       if obstruction[0] in (rect[0], above) and overlaps(rect, obstruction)]
+            assert not blocked, (name, rect, blocked)
+
+
+def test_an_obstruction_over_a_pin_is_seen():
+    text = LEF.read_text()
+    pins, _ = lef_rects(text)
+    layer, x0, y0, x1, y1 = pins["INP"][0]
+    text = text.replace("  OBS\n", f"  OBS\n      LAYER TopMetal2 ;\n        RECT {x1 - 0.01} {y0} {x1 + 3} {y1} ;\n")
+    pins, obstructions = lef_rects(text)
+    assert any(overlaps(pins["INP"][0], obstruction) for obstruction in obstructions)

@@ -34,17 +34,40 @@ set LEVEL_HEIGHT  0.80
 set LEVEL_PITCH   1.20
 
 # ---- row spacing -----------------------------------------------------------
-set ROW_GAP       1.00
-set GUARD_GAP     2.20
-set GUARD_INSET   2.00
-set DEVICE_GAP    1.60
+set ROW_GAP        1.00
+set GUARD_GAP      2.20
+set GUARD_INSET    2.00
+set DEVICE_GAP     1.60
+set RING_X         0.80
+set SPINE_OFFSET   1.90
+set OUTSIDE_OFFSET 2.60
 
 # ---- drawing helpers -------------------------------------------------------
 proc snap {value} { return [format %.3f [expr {round($value / 0.005) * 0.005}]] }
 
+# Shapes of Metal4, Metal5 and TopMetal1 are kept in USED(layer), so later
+# via stacks can find room.
 proc rect {layer x0 y0 x1 y1} {
+    global USED
     box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
     paint $layer
+    if {$layer in {metal4 metal5 metal6}} { lappend USED($layer) [list $x0 $y0 $x1 $y1] }
+}
+
+proc used {layer area} {
+    global USED
+    lappend USED($layer) $area
+}
+
+# True when no kept shape of layer comes within gap of the area.
+proc room {layer x0 y0 x1 y1 gap} {
+    global USED
+    if {![info exists USED($layer)]} { return 1 }
+    foreach shape $USED($layer) {
+        lassign $shape a b c d
+        if {$x0 - $gap < $c && $x1 + $gap > $a && $y0 - $gap < $d && $y1 + $gap > $b} { return 0 }
+    }
+    return 1
 }
 
 proc tag {text layer area {port 0}} {
@@ -73,18 +96,19 @@ proc ring {diff contact x0 y0 x1 y1} {
 }
 
 # Place a cell with its origin at (x, y) and return its bbox in um.
-proc place {cellname x y {keep 1}} {
+proc place {cellname x y {keep 1} {id ""}} {
     box values 0 0 0 0
     getcell $cellname child 0 0 parent [snap $x]um [snap $y]um
+    if {$id ne ""} { identify $id }
     set bbox [box values]
     if {$keep} { select clear } else { delete }
     return $bbox
 }
 
 # Place a cell with its bbox's lower left corner at (x, y).
-proc place_corner {cellname x y} {
+proc place_corner {cellname x y {id ""}} {
     lassign [place $cellname 0 0 0] x0 y0
-    return [place $cellname [expr {$x - $x0}] [expr {$y - $y0}]]
+    return [place $cellname [expr {$x - $x0}] [expr {$y - $y0}] 1 $id]
 }
 
 # ---- devices ---------------------------------------------------------------
@@ -96,7 +120,7 @@ proc mos {name model nf length strips gates bulk x cy conn} {
     set cell [magic::gencell_makecell sg13g2::$model w $FINGER_WIDTH l $length nf $nf \
         guard 1 conn_gates $conn topc 1 botc 1 viasrc 90 viadrn 90 viagate 100 \
         full_metal 1 doports 1]
-    lassign [place_corner $cell $x [expr {$cy - $HALF_HEIGHT}]] x0 y0 x1 y1
+    lassign [place_corner $cell $x [expr {$cy - $HALF_HEIGHT}] $name] x0 y0 x1 y1
     set pitch [expr {($x1 - $x0 - 1.94) / $nf}]
     if {abs($y1 - $cy - $HALF_HEIGHT) > 0.001 || abs($pitch - $length - 0.38) > 0.001} {
         error "$name: the generator drew an unexpected cell ($x0 $y0 $x1 $y1)"
@@ -177,18 +201,23 @@ proc matched {a b unit} {
                   [dict get $DEV($a) l_um] == [dict get $DEV($b) l_um]}]
 }
 
-# A device of limit fingers or more is split into the halves NAMEa and NAMEb,
-# the first taking the odd finger. HALVES(name) lists the devices to place.
-proc split_halves {name limit} {
-    global DEV HALVES
+# A device of limit fingers or more is split into count parts NAMEa, NAMEb
+# and so on, the first parts taking the spare fingers. PARTS(name) lists the
+# devices to place.
+proc split_parts {name count limit} {
+    global DEV PARTS
     set fingers [dict get $DEV($name) fingers]
-    set HALVES($name) $name
-    if {$fingers >= $limit} {
-        set DEV(${name}a) [dict replace $DEV($name) fingers [expr {($fingers + 1) / 2}]]
-        set DEV(${name}b) [dict replace $DEV($name) fingers [expr {$fingers / 2}]]
-        set HALVES($name) [list ${name}a ${name}b]
+    set PARTS($name) $name
+    if {$fingers >= $limit && $count > 1} {
+        set PARTS($name) {}
+        for {set i 0} {$i < $count} {incr i} {
+            set part $name[lindex {a b c d e f g h} $i]
+            set share [expr {$fingers / $count + ($i < $fingers % $count)}]
+            set DEV($part) [dict replace $DEV($name) fingers $share]
+            lappend PARTS($name) $part
+        }
     }
-    return $HALVES($name)
+    return $PARTS($name)
 }
 
 # Segments of a 2-D common centroid pair, ABBA over BAAB; returns both rows.
@@ -259,13 +288,15 @@ proc free_x {net low high y0 y1} {
     return ""
 }
 
-# One vertical through every pin, where their x ranges overlap.
-proc route_direct {net} {
+# One vertical through every pin (or the pins given), where their x ranges
+# overlap.
+proc route_direct {net {pins {}}} {
     global PIN
+    if {$pins eq ""} { set pins $PIN($net) }
     set low -1e9
     set high 1e9
     set ys {}
-    foreach pin $PIN($net) {
+    foreach pin $pins {
         set low  [expr {max($low, [lindex $pin 0] + 0.4)}]
         set high [expr {min($high, [lindex $pin 2] - 0.4)}]
         lappend ys [centre_y $pin]
@@ -275,7 +306,7 @@ proc route_direct {net} {
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
     set x [free_x $net $low $high $y0 $y1]
     if {$x eq ""} { return 0 }
-    draw_vertical $net $x $y0 $y1 $PIN($net) ""
+    draw_vertical $net $x $y0 $y1 $pins ""
     return 1
 }
 
@@ -308,31 +339,6 @@ proc route_nets {nets y step} {
             route_trunk $net [expr {$y - $step * $spare}]
             incr spare
         }
-    }
-}
-
-# Shield on net of a 0.6 um Metal3 run at x, from a pad at height pad up to
-# top: Metal3 on both sides, Metal4 over and Metal2 under, the Metal2 kept
-# 0.25 um off the pad. A Metal4 bridge 2 um high runs right to x = bridge.
-# A run of 1.5 um or less is left bare.
-proc shield_run {net x pad top bridge} {
-    global VERTICAL
-    set y0 [expr {$pad - 0.3}]
-    if {$top - $y0 > 1.5} {
-        set outer 1.4
-        rect metal2 [expr {$x - $outer}] [expr {$pad + 0.55}] [expr {$x + $outer}] $top
-        rect metal4 [expr {$x - $outer}] $y0 [expr {$x + $outer}] $top
-        foreach side {-1 1} {
-            set a [expr {$x + $side * 0.6}]
-            set b [expr {$x + $side * $outer}]
-            set x0 [expr {min($a, $b)}]
-            set x1 [expr {max($a, $b)}]
-            rect metal3 $x0 $y0 $x1 $top
-            rect via2 [expr {$x0 + 0.2}] [expr {$pad + 0.75}] [expr {$x1 - 0.2}] [expr {$top - 0.2}]
-            rect via3 [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$top - 0.2}]
-        }
-        rect metal4 [expr {$x + $outer}] $y0 $bridge [expr {$y0 + 2.0}]
-        lappend VERTICAL [list $net [expr {$x - $outer}] $bridge $y0 $top]
     }
 }
 
@@ -449,52 +455,89 @@ proc gate_levels {names} {
 }
 
 # ---- rows ------------------------------------------------------------------
-# A row is a list of groups {kind members bulk segments}: kind plain places
-# each member as a device of the sizing, kind shared places one segment_row.
-# Rows on the guarded bulk sit inside a guard ring, so they start further
-# in, leave room after it and have wider gaps above and below. Sets ROW, one
-# dict per row, and returns the right edge of the widest row.
+# Width of a kit MOS cell of nf fingers; mos checks the pitch it assumes.
+proc mos_width {nf length} { return [expr {$nf * ($length + 0.38) + 1.94}] }
+
+proc groups_width {groups} {
+    global DEV DEVICE_GAP
+    set width [expr {-$DEVICE_GAP}]
+    foreach group $groups {
+        lassign $group kind members bulk spec
+        if {$kind eq "plain"} {
+            foreach name $members {
+                set device $DEV($name)
+                set width [expr {$width + [mos_width [dict get $device fingers] [dict get $device l_um]] + $DEVICE_GAP}]
+            }
+        } else {
+            set nf 2
+            foreach segment $spec { incr nf [lindex $segment 1] }
+            set width [expr {$width + [mos_width $nf [dict get $DEV([lindex $spec 0 0]) l_um]] + $DEVICE_GAP}]
+        }
+    }
+    return [expr {max(0.0, $width)}]
+}
+
+# A row is {inside outside}, two lists of groups {kind members bulk segments}:
+# kind plain places each member as a device of the sizing, kind shared places
+# one segment_row. Inside groups stand in the first-stage ring, flush with
+# its right side; outside groups start past the corridor that carries the
+# shielded spine. Rows on the guarded bulk have wider gaps above and below
+# for their own n-well. Sets ROW, one dict per row, and FRAME, the x of the
+# ring's sides, the spine and the outside groups.
 proc place_rows {rows guarded} {
-    global ROW BAR_Y0 ROW_GAP GUARD_GAP GUARD_INSET DEVICE_GAP LEVEL_Y0 LEVEL_HEIGHT LEVEL_PITCH
+    global ROW FRAME BAR_Y0 ROW_GAP GUARD_GAP GUARD_INSET DEVICE_GAP RING_X SPINE_OFFSET OUTSIDE_OFFSET \
+           LEVEL_Y0 LEVEL_HEIGHT LEVEL_PITCH
+    set widest 0.0
+    foreach row $rows { set widest [expr {max($widest, [groups_width [lindex $row 0]])}] }
+    set inside_x1 [expr {$RING_X + $GUARD_INSET + $widest}]
+    set ring_x1 [expr {$inside_x1 + $GUARD_INSET}]
+    set spine [expr {$ring_x1 + $SPINE_OFFSET}]
+    set outside_x0 [expr {$spine + $OUTSIDE_OFFSET}]
+    set FRAME [dict create ring_x0 $RING_X ring_x1 $ring_x1 inside_x1 $inside_x1 spine $spine \
+                   outside_x0 $outside_x0 outside_x1 $outside_x0]
+
     set cy [expr {-$BAR_Y0}]
-    set xmax 0.0
     set ROW {}
     set previous 0
     foreach row $rows {
-        set ringed [expr {[lsearch -index 2 $row $guarded] >= 0}]
-        if {$ringed != $previous && $ROW ne {}} {
-            set cy [expr {$cy + $GUARD_GAP}]
-        }
+        lassign $row inside outside
+        set ringed [expr {[lsearch -index 2 [concat $inside $outside] $guarded] >= 0}]
+        if {$ringed != $previous && $ROW ne {}} { set cy [expr {$cy + $GUARD_GAP}] }
         set previous $ringed
-        set x 0.0
         set groups {}
         set names {}
-        foreach group $row {
-            lassign $group kind members bulk spec
-            if {$bulk eq $guarded} { set x [expr {$x + $GUARD_INSET + 0.8}] }
-            set start $x
-            foreach name $members {
-                if {$kind eq "plain"} {
-                    set x [expr {[plain $name $x $cy] + $DEVICE_GAP}]
-                } else {
-                    set x [expr {[segment_row $name $spec $x $cy] + $DEVICE_GAP}]
+        foreach side {inside outside} start [list [expr {$inside_x1 - [groups_width $inside]}] $outside_x0] {
+            set x $start
+            foreach group [set $side] {
+                lassign $group kind members bulk spec
+                set x0 $x
+                foreach name $members {
+                    if {$kind eq "plain"} {
+                        set x [expr {[plain $name $x $cy] + $DEVICE_GAP}]
+                    } else {
+                        set x [expr {[segment_row $name $spec $x $cy] + $DEVICE_GAP}]
+                    }
+                    lappend names $name
                 }
-                lappend names $name
+                lappend groups [dict create names $members bulk $bulk x0 $x0 x1 [expr {$x - $DEVICE_GAP}] side $side]
+                set x [expr {$x + $DEVICE_GAP}]
             }
-            lappend groups [dict create names $members bulk $bulk x0 $start x1 [expr {$x - $DEVICE_GAP}]]
-            if {$bulk eq $guarded} { set x [expr {$x + $GUARD_INSET + 0.8}] }
+            if {$side eq "outside"} {
+                dict set FRAME outside_x1 [expr {max([dict get $FRAME outside_x1], $x - 2 * $DEVICE_GAP)}]
+            }
         }
-        set xmax [expr {max($xmax, $x - $DEVICE_GAP)}]
         lassign [gate_levels $names] levels spans
         set top [expr {$LEVEL_Y0 + $LEVEL_HEIGHT + $LEVEL_PITCH * max(0, [tcl::mathfunc::max -1 {*}[dict values $levels]])}]
         lappend ROW [dict create names $names groups $groups cy $cy levels $levels spans $spans top $top ringed $ringed]
         set cy [expr {$cy + $top + $ROW_GAP - $BAR_Y0}]
     }
-    return $xmax
+    set last [lindex $ROW end]
+    dict set FRAME ring_y0 [expr {[dict get [lindex $ROW 0] cy] + $BAR_Y0 - $GUARD_INSET}]
+    dict set FRAME ring_y1 [expr {[dict get $last cy] + [dict get $last top] + $GUARD_INSET}]
 }
 
 # Bars, straps and gate straps of the placed rows. Sets BAR(bulk), the bars
-# of each bulk net, and GATE_STRAP(net), the first gate strap of each net.
+# of each bulk net, and GATE_STRAP(net), the gate straps of each net.
 proc draw_rows {} {
     global ROW MOS BAR GATE_STRAP BAR_Y0 BAR_Y1 RING_OUTER LEVEL_Y0 LEVEL_HEIGHT LEVEL_PITCH
     foreach row $ROW {
@@ -528,7 +571,7 @@ proc draw_rows {} {
             set area [list $x0 $y0 $x1 [expr {$y0 + $LEVEL_HEIGHT}]]
             rect metal3 {*}$area
             add_pin $net $area
-            if {![info exists GATE_STRAP($net)]} { set GATE_STRAP($net) $area }
+            lappend GATE_STRAP($net) $area
         }
     }
 }
@@ -547,50 +590,258 @@ proc bar_pins {nets always} {
     }
 }
 
-# ---- guard ring ------------------------------------------------------------
-# The ringed rows sit in one n-well with an n+ ring inside its edge (tied to
-# the guarded bulk through the bottom bar) and a p+ ring outside (tied to the
-# rings of the row below by Metal1 stubs).
-proc guard_ring {guarded} {
-    global ROW MOS BAR_Y0 RING_OUTER GUARD_INSET
-    set inside {}
+# ---- guard rings -----------------------------------------------------------
+# The groups on the guarded bulk (the input pair) share one n-well with an n+
+# ring inside its edge, tied to the bulk through the bottom bar.
+proc pair_well {guarded} {
+    global ROW BAR_Y0
+    set x0 1e9
+    set x1 -1e9
+    set y0 1e9
+    set y1 -1e9
     foreach row $ROW {
-        if {[dict get $row ringed]} { lappend inside $row }
-    }
-    set first [lindex $inside 0]
-    set last [lindex $inside end]
-    set below [lindex $ROW [expr {[lsearch -exact $ROW $first] - 1}]]
-    set pair_x0 1e9
-    set pair_x1 -1e9
-    foreach row $inside {
         foreach group [dict get $row groups] {
             if {[dict get $group bulk] ne $guarded} continue
-            set pair_x0 [expr {min($pair_x0, [dict get $group x0])}]
-            set pair_x1 [expr {max($pair_x1, [dict get $group x1])}]
+            set x0 [expr {min($x0, [dict get $group x0])}]
+            set x1 [expr {max($x1, [dict get $group x1])}]
+            set y0 [expr {min($y0, [dict get $row cy] + $BAR_Y0)}]
+            set y1 [expr {max($y1, [dict get $row cy] + [dict get $row top])}]
         }
     }
-    set pair_y0 [expr {[dict get $first cy] + $BAR_Y0}]
-    set pair_y1 [expr {[dict get $last cy] + [dict get $last top]}]
-    rect nwell [expr {$pair_x0 - 0.9}] [expr {$pair_y0 - 1.0}] [expr {$pair_x1 + 0.9}] [expr {$pair_y1 + 1.0}]
-    ring nsd nsc [expr {$pair_x0 - 0.4}] [expr {$pair_y0 - 0.5}] [expr {$pair_x1 + 0.4}] [expr {$pair_y1 + 0.5}]
-    for {set sx [expr {$pair_x0 + 0.5}]} {$sx <= $pair_x1 - 0.5} {set sx [expr {$sx + 5.0}]} {
-        rect m1 [expr {$sx - 0.125}] [expr {$pair_y0 - 0.5}] [expr {$sx + 0.125}] [expr {$pair_y0 + 0.05}]
+    if {$x0 > $x1} return
+    rect nwell [expr {$x0 - 0.9}] [expr {$y0 - 1.0}] [expr {$x1 + 0.9}] [expr {$y1 + 1.0}]
+    ring nsd nsc [expr {$x0 - 0.4}] [expr {$y0 - 0.5}] [expr {$x1 + 0.4}] [expr {$y1 + 0.5}]
+    for {set sx [expr {$x0 + 0.5}]} {$sx <= $x1 - 0.5} {set sx [expr {$sx + 5.0}]} {
+        rect m1 [expr {$sx - 0.125}] [expr {$y0 - 0.5}] [expr {$sx + 0.125}] [expr {$y0 + 0.05}]
+    }
+}
+
+# One p+ ring round every inside group, tied to net: Metal1 stubs to the
+# bars of the bottom row, a full via stack up to a TopMetal1 strap along the
+# left side, and the corridor's Metal2 plate on the right side.
+proc first_stage_ring {net} {
+    global ROW FRAME BAR_Y1
+    set x0 [dict get $FRAME ring_x0]
+    set x1 [dict get $FRAME ring_x1]
+    set y0 [dict get $FRAME ring_y0]
+    set y1 [dict get $FRAME ring_y1]
+    ring psd psc $x0 $y0 $x1 $y1
+    rect m1 [expr {$x1 - 0.4}] [expr {$y0 - 0.18}] [expr {$x1 + 0.4}] [expr {$y1 + 0.18}]
+
+    # stubs to the bottom row's bars
+    set bottom [lindex $ROW 0]
+    foreach group [dict get $bottom groups] {
+        if {[dict get $group side] ne "inside" || [dict get $group bulk] ne $net} continue
+        set bar_y0 [expr {[dict get $bottom cy] - 4.40}]
+        for {set sx [expr {[dict get $group x0] + 0.5}]} {$sx <= [dict get $group x1] - 0.5} {set sx [expr {$sx + 5.0}]} {
+            rect m1 [expr {$sx - 0.125}] $y0 [expr {$sx + 0.125}] [expr {$bar_y0 + 0.05}]
+        }
     }
 
-    # p+ ring and its stubs
-    set ring_x0 [expr {$pair_x0 - $GUARD_INSET}]
-    set ring_x1 [expr {$pair_x1 + $GUARD_INSET}]
-    set ring_y0 [expr {$pair_y0 - $GUARD_INSET}]
-    set ring_y1 [expr {$pair_y1 + $GUARD_INSET}]
-    ring psd psc $ring_x0 $ring_y0 $ring_x1 $ring_y1
-    set stub_y0 [expr {[dict get $below cy] + $RING_OUTER - 0.08}]
-    foreach name [dict get $below names] {
-        set sx0 [expr {max([dict get $MOS($name) x0] + 0.7, $ring_x0 + 0.5)}]
-        set sx1 [expr {min([dict get $MOS($name) x1] - 0.7, $ring_x1 - 0.5)}]
-        for {set sx $sx0} {$sx <= $sx1} {set sx [expr {$sx + 5.0}]} {
-            rect m1 [expr {$sx - 0.125}] $stub_y0 [expr {$sx + 0.125}] $ring_y0
+    # left side: Metal1 to TopMetal1
+    set a [expr {$x0 - 0.5}]
+    set b [expr {$x0 + 0.5}]
+    set c [expr {$y0 + 0.3}]
+    set d [expr {$y1 - 0.3}]
+    rect m1 $a [expr {$y0 - 0.18}] $b [expr {$y1 + 0.18}]
+    foreach layer {metal2 metal3 metal4 metal5} { rect $layer $a $y0 $b $y1 }
+    foreach via {via1 via2 via3 via4} { rect $via [expr {$a + 0.1}] $c [expr {$b - 0.1}] $d }
+    rect via5 [expr {$x0 - 0.35}] $c [expr {$x0 + 0.35}] $d
+    set strap [list [expr {$x0 - 1.0}] [expr {$y0 - 0.3}] [expr {$x0 + 1.0}] [expr {$y1 + 0.3}]]
+    rect metal6 {*}$strap
+    return $strap
+}
+
+# ---- shielded spine --------------------------------------------------------
+# A net's straps reach a Metal4 spine in the corridor through Metal3 leads,
+# and the spine runs down into a Metal4 channel under the bottom row that
+# ends at x = end. Spine, channel and leads lie between shield metal: Metal3
+# under the spine and channel, Metal2 under the leads, Metal4 walls beside
+# the spine and channel and over the leads, Metal5 over the spine and
+# channel. The shield meets the ring's right side through a Metal2 plate.
+# Where a lead lands, the Metal3 under the spine is cut. Returns the spine's
+# top and the channel's y.
+proc shielded_spine {net shield end} {
+    global PIN FRAME MOS ROW BAR_Y0
+    set x [dict get $FRAME spine]
+    set ring_x1 [dict get $FRAME ring_x1]
+    set channel [expr {[dict get [lindex $ROW 0] cy] + $BAR_Y0 - 1.4}]
+    set top $channel
+    set cuts {}
+    foreach pin $PIN($net) {
+        lassign $pin px0 py0 px1 py1
+        set top [expr {max($top, $py1)}]
+        lappend cuts [list [expr {$py0 - 0.25}] [expr {$py1 + 0.25}]]
+        set edge [pin_device_edge $pin]
+        if {$px1 < $x} {
+            rect metal3 $px1 $py0 [expr {$x + 0.4}] $py1
+            rect metal2 $edge [expr {$py0 - 0.3}] [expr {$ring_x1 - 0.3}] [expr {$py1 + 0.3}]
+            rect metal4 $edge [expr {$py0 - 0.3}] [expr {$x - 0.55}] [expr {$py1 + 0.3}]
+        } else {
+            rect metal3 [expr {$x - 0.4}] $py0 $px0 $py1
+            rect metal2 [expr {$x - 1.0}] [expr {$py0 - 0.3}] $edge [expr {$py1 + 0.3}]
+            rect metal4 [expr {$x + 0.55}] [expr {$py0 - 0.3}] $edge [expr {$py1 + 0.3}]
+        }
+        rect via3 [expr {$x - 0.2}] [expr {$py0 + 0.05}] [expr {$x + 0.2}] [expr {$py1 - 0.05}]
+    }
+    set top [expr {$top + 0.1}]
+    set roof [expr {$top + 1.0}]
+
+    # spine and channel
+    rect metal4 [expr {$x - 0.3}] [expr {$channel - 0.3}] [expr {$x + 0.3}] $top
+    rect metal4 [expr {$x - 0.3}] [expr {$channel - 0.3}] [expr {$end + 0.4}] [expr {$channel + 0.3}]
+    rect via3 [expr {$end - 0.25}] [expr {$channel - 0.25}] [expr {$end + 0.25}] [expr {$channel + 0.25}]
+    lappend ::VERTICAL [list $net [expr {$x - 1.0}] [expr {$x + 1.0}] [expr {$channel - 1.0}] $roof]
+
+    # Metal2 plate over the ring's right side
+    set low [expr {[dict get $FRAME ring_y0] - 0.4}]
+    rect metal2 [expr {$ring_x1 - 0.4}] $low [expr {$x + 1.0}] $roof
+    rect via1 [expr {$ring_x1 - 0.25}] [expr {$low + 0.3}] [expr {$ring_x1 + 0.25}] [expr {$roof - 0.3}]
+
+    # Metal3 under the spine, cut at the leads
+    set pieces [list [expr {$channel - 1.0}]]
+    foreach cut [lsort -real -index 0 $cuts] {
+        lassign $cut c0 c1
+        lappend pieces $c0 $c1
+    }
+    lappend pieces $roof
+    foreach {p0 p1} $pieces {
+        if {$p1 - $p0 < 0.6} continue
+        rect metal3 [expr {$x - 1.0}] $p0 [expr {$x + 1.0}] $p1
+        rect via2 [expr {$x - 0.8}] [expr {$p0 + 0.1}] [expr {$x + 0.8}] [expr {$p1 - 0.1}]
+        rect via3 [expr {$x - 0.95}] [expr {$p0 + 0.1}] [expr {$x - 0.65}] [expr {$p1 - 0.1}]
+        if {$p1 > $channel + 1.0} {
+            rect via3 [expr {$x + 0.65}] [expr {max($p0, $channel + 0.55) + 0.1}] [expr {$x + 0.95}] [expr {$p1 - 0.1}]
         }
     }
+    set stop [expr {$end - 0.9}]
+    rect metal3 [expr {$x - 1.0}] [expr {$channel - 1.0}] $stop [expr {$channel + 1.0}]
+    rect via3 [expr {$x + 1.2}] [expr {$channel - 0.95}] [expr {$stop - 0.2}] [expr {$channel - 0.65}]
+    rect via3 [expr {$x + 1.2}] [expr {$channel + 0.65}] [expr {$stop - 0.2}] [expr {$channel + 0.95}]
+
+    # Metal4 walls and Metal5 roof
+    rect metal4 [expr {$x - 1.0}] [expr {$channel - 1.0}] [expr {$x - 0.55}] $roof
+    rect metal4 [expr {$x + 0.55}] [expr {$channel + 0.55}] [expr {$x + 1.0}] $roof
+    rect metal4 [expr {$x - 1.0}] [expr {$channel - 1.0}] [expr {$end + 1.0}] [expr {$channel - 0.55}]
+    rect metal4 [expr {$x + 0.55}] [expr {$channel + 0.55}] [expr {$end + 1.0}] [expr {$channel + 1.0}]
+    rect metal5 [expr {$x - 1.0}] [expr {$channel - 1.0}] [expr {$x + 1.0}] $roof
+    rect metal5 [expr {$x - 1.0}] [expr {$channel - 1.0}] [expr {$end + 1.0}] [expr {$channel + 1.0}]
+    rect via4 [expr {$x - 0.95}] [expr {$channel - 0.9}] [expr {$x - 0.65}] [expr {$roof - 0.1}]
+    rect via4 [expr {$x + 0.65}] [expr {$channel + 0.65}] [expr {$x + 0.95}] [expr {$roof - 0.1}]
+    rect via4 [expr {$x + 1.2}] [expr {$channel - 0.95}] [expr {$end + 0.9}] [expr {$channel - 0.65}]
+    rect via4 [expr {$x + 1.2}] [expr {$channel + 0.65}] [expr {$end + 0.9}] [expr {$channel + 0.95}]
+    return [list $top $channel]
+}
+
+# Outline edge of the device a strap belongs to, on the corridor's side.
+proc pin_device_edge {pin} {
+    global MOS FRAME
+    lassign $pin px0 py0 px1 py1
+    set spine [dict get $FRAME spine]
+    foreach name [array names MOS] {
+        set m $MOS($name)
+        set cy [dict get $m cy]
+        if {$py0 > $cy + 6.0 || $py1 < $cy - 4.5} continue
+        if {$px1 < $spine && [dict get $m x1] >= $px1 - 1.0 && [dict get $m x0] < $px1} { return [dict get $m x1] }
+        if {$px0 > $spine && [dict get $m x0] <= $px0 + 1.0 && [dict get $m x1] > $px0} { return [dict get $m x0] }
+    }
+    error "no device under the strap at $pin"
+}
+
+# ---- supply and output -----------------------------------------------------
+# A TopMetal1 strap over the source straps of each row whose groups sit on
+# net, from x0 (or the first group) to the last group, with via stacks down
+# to the source straps wherever Metal4 and Metal5 have room. Returns the
+# straps.
+proc supply_straps {net {x0 ""}} {
+    global ROW MOS
+    set straps {}
+    foreach row $ROW {
+        set cy [dict get $row cy]
+        set a 1e9
+        set b -1e9
+        foreach group [dict get $row groups] {
+            if {[dict get $group bulk] ne $net} continue
+            set a [expr {min($a, [dict get $group x0])}]
+            set b [expr {max($b, [dict get $group x1])}]
+            foreach name [dict get $group names] {
+                set m $MOS($name)
+                for {set sx [expr {[dict get $m x0] + 1.0}]} {$sx <= [dict get $m x1] - 1.0} {set sx [expr {$sx + 2.0}]} {
+                    via_stack $sx [expr {$cy - 4.3}] [expr {$cy - 2.0}]
+                }
+            }
+        }
+        if {$a > $b} continue
+        if {$x0 ne ""} { set a $x0 }
+        set strap [list $a [expr {$cy - 4.6}] $b [expr {$cy - 1.9}]]
+        rect metal6 {*}$strap
+        lappend straps $strap
+    }
+    return $straps
+}
+
+# Via3 to TopVia1 on a Metal3 area at x, if Metal4 and Metal5 have room.
+proc via_stack {x y0 y1} {
+    set a [expr {$x - 0.5}]
+    set b [expr {$x + 0.5}]
+    if {![room metal4 $a $y0 $b $y1 0.25] || ![room metal5 $a $y0 $b $y1 0.25]} { return 0 }
+    rect metal4 $a $y0 $b $y1
+    rect metal5 $a $y0 $b $y1
+    rect via3 [expr {$a + 0.15}] [expr {$y0 + 0.1}] [expr {$b - 0.15}] [expr {$y1 - 0.1}]
+    rect via4 [expr {$a + 0.15}] [expr {$y0 + 0.1}] [expr {$b - 0.15}] [expr {$y1 - 0.1}]
+    rect via5 [expr {$a + 0.15}] [expr {$y0 + 0.3}] [expr {$b - 0.15}] [expr {$y1 - 0.3}]
+    return 1
+}
+
+# Wide Metal4 verticals through every pin of net, count of them spread over
+# the pins' common x range, with via3 arrays on each pin.
+proc strap_verticals {net count} {
+    global PIN VERTICAL
+    set low -1e9
+    set high 1e9
+    set ys {}
+    foreach pin $PIN($net) {
+        set low  [expr {max($low, [lindex $pin 0] + 0.6)}]
+        set high [expr {min($high, [lindex $pin 2] - 0.6)}]
+        lappend ys [lindex $pin 1] [lindex $pin 3]
+    }
+    set y0 [tcl::mathfunc::min {*}$ys]
+    set y1 [tcl::mathfunc::max {*}$ys]
+    set xs {}
+    set step [expr {($high - $low) / $count}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [free_x $net [expr {$low + $k * $step + 0.3}] [expr {$low + ($k + 1) * $step - 0.3}] $y0 $y1]
+        if {$x eq ""} continue
+        rect metal4 [expr {$x - 0.6}] $y0 [expr {$x + 0.6}] $y1
+        lappend VERTICAL [list $net [expr {$x - 0.6}] [expr {$x + 0.6}] $y0 $y1]
+        foreach pin $PIN($net) {
+            rect via3 [expr {$x - 0.5}] [expr {[lindex $pin 1] + 0.05}] [expr {$x + 0.5}] [expr {[lindex $pin 3] - 0.05}]
+        }
+        lappend xs $x
+    }
+    if {$xs eq ""} { error "no room for the verticals of $net" }
+    return $xs
+}
+
+# A TopMetal1 pin pad of net over a Metal3 strap, at the first x from the
+# strap's left end where Metal4, Metal5 and TopMetal1 have room.
+proc pin_pad {net strap} {
+    lassign $strap x0 y0 x1 y1
+    set yc [expr {($y0 + $y1) / 2.0}]
+    for {set x [expr {$x0 + 1.2}]} {$x <= $x1 - 1.2} {set x [expr {$x + 0.5}]} {
+        set pad [list [expr {$x - 1.0}] [expr {$yc - 1.0}] [expr {$x + 1.0}] [expr {$yc + 1.0}]]
+        if {![room metal6 {*}$pad 1.7] || ![room metal4 [expr {$x - 0.5}] [expr {$yc - 0.5}] [expr {$x + 0.5}] [expr {$yc + 0.5}] 0.25] ||
+            ![room metal5 [expr {$x - 0.5}] [expr {$yc - 0.5}] [expr {$x + 0.5}] [expr {$yc + 0.5}] 0.25]} continue
+        rect via3 [expr {$x - 0.3}] [expr {$y0 + 0.05}] [expr {$x + 0.3}] [expr {$y1 - 0.05}]
+        rect metal4 [expr {$x - 0.5}] [expr {$yc - 0.5}] [expr {$x + 0.5}] [expr {$yc + 0.5}]
+        rect via4 [expr {$x - 0.3}] [expr {$yc - 0.3}] [expr {$x + 0.3}] [expr {$yc + 0.3}]
+        rect metal5 [expr {$x - 0.5}] [expr {$yc - 0.5}] [expr {$x + 0.5}] [expr {$yc + 0.5}]
+        rect via5 [expr {$x - 0.35}] [expr {$yc - 0.35}] [expr {$x + 0.35}] [expr {$yc + 0.35}]
+        rect metal6 {*}$pad
+        tag $net metal6 $pad 1
+        return $pad
+    }
+    error "no room for the pin pad of $net on $strap"
 }
 
 # ---- passives --------------------------------------------------------------
@@ -603,17 +854,13 @@ proc mim_cell {w l} {
 }
 
 # Plate under a MIM capacitor of bbox x0 y0 x1 y1: Metal4 bands (Slt.c
-# allows no 30 um square of metal) joined at both ends, fed from a bar
-# carried on in Metal2 to the plate's right edge.
-proc mim_plate {bar x0 y0 x1 y1} {
+# allows no 30 um square of metal) joined at both ends. It is fed by shield
+# metal that reaches its lower left corner.
+proc mim_plate {x0 y0 x1 y1} {
     set plate_x0 [expr {$x0 + 0.3}]
     set plate_x1 [expr {$x1 - 0.3}]
     set plate_y0 [expr {$y0 + 0.2}]
     set plate_y1 [expr {$y1 - 0.3}]
-    rect metal2 [lindex $bar 2] [lindex $bar 1] $plate_x1 [lindex $bar 3]
-    rect via2 [expr {$plate_x0 + 0.5}] [expr {[lindex $bar 1] + 0.1}] [expr {$plate_x1 - 0.5}] [expr {[lindex $bar 3] - 0.1}]
-    rect metal3 $plate_x0 [lindex $bar 1] $plate_x1 [lindex $bar 3]
-    rect via3 [expr {$plate_x0 + 0.5}] [expr {[lindex $bar 1] + 0.1}] [expr {$plate_x1 - 0.5}] [expr {[lindex $bar 3] - 0.1}]
     set bands [expr {int(ceil(($plate_y1 - $plate_y0 + 1.0) / 13.0))}]
     set band [expr {($plate_y1 - $plate_y0 + 1.0) / $bands - 1.0}]
     for {set i 0} {$i < $bands} {incr i} {

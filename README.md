@@ -28,7 +28,7 @@ same from the work tree.
 | Command | What it does |
 |---|---|
 | `make` | builds the tables, sizes both cells, netlists their schematics, draws the layout of miller_ota, runs the DC-gain prediction check, runs `signoff run` on signoff/miller_ota.toml and signoff/folded_ota.toml, then `make docscheck` and `make vacheck` on those runs |
-| `make test` | builds the tables, sizes, runs the pytest suite, then the same build and sign-off, and prints signoff/pending |
+| `make test` | builds the tables, sizes, runs the pytest suite and the layout check, then the same build and sign-off, and prints signoff/pending |
 | `domgm spec specs/halow_zif4.yaml` | checks a receiver spec, prints its baseband numbers and the derived op-amp specification, and writes build/spec/halow_zif4.json; the binding rows come from signoff/miller_ota.limits.toml of the work tree, or from the file given with `--limits` |
 | `domgm tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of cornerMOSlv, or reuses them from `${XDG_CACHE_HOME:-~/.cache}/domgm` |
 | `domgm size specs/halow_zif4.yaml [--cell folded_ota]` | sizes miller_ota (or folded_ota) from the tables over every corner and writes build/size/CELL/sizing.json with its schematic and symbol; exits non-zero, after writing them, when the chosen design breaks a rule |
@@ -41,7 +41,7 @@ same from the work tree.
 | `python3 -m domgm.render SIZING OUT_DIR` | renders the schematic, symbol and benches of the cell that SIZING names (miller_ota or folded_ota) from templates/ into OUT_DIR; `make render` does so for design/CELL/ of both cells |
 
 Other targets are `make tables`, `make size`, `make gaincheck`, `make netlist`,
-`make layout`, `make layoutplot` (the floorplan picture of the miller_ota design note), `make views`,
+`make layout`, `make layoutcheck` (guard ring and shields of the miller_ota GDS, by layout/check_layout.py against layout/miller_ota.rules.toml), `make layoutplot` (the floorplan picture of the miller_ota design note), `make views`,
 `make schematic` and `make spec`. The committed
 design/CELL/sizing.json of each cell is the output of `make size`, copied from
 build/size/CELL/, and signoff holds the two equal. `python3 -m
@@ -75,7 +75,7 @@ listed in signoff/pending, which CI prints at the end of every run.
 | domgm/ | the Python package |
 | design/miller_ota/, design/folded_ota/ | sizing.json, and the schematic, symbol and ngspice benches rendered from it |
 | templates/ | jinja2 templates of the schematic, symbol and benches |
-| layout/ | Magic script of miller_ota and its procedure library (lib/), KLayout fix-up and floorplan picture |
+| layout/ | Magic script of miller_ota and its procedure library (lib/), its guard-ring and shield rules, KLayout fix-up, layout check and floorplan picture |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | sizing notes of both cells, gm/ID tables, review table, and the generated results tables and datasheets |
 | va/ | behavioural Verilog-A model of miller_ota, generated |

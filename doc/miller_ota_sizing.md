@@ -246,7 +246,8 @@ Monte Carlo. The sizing aimed for 10 % margin after extraction on each. DC
 gain (55.85 dB against 55), noise (7.83 against 9 nV/sqrt(Hz)), supply current
 (708.1 against 720 uA) and offset sigma (0.322 against 2.25 mV) reach it. The
 UGB reaches 42.1 MHz at ss_hot_rc against 44 MHz, 4.3 % short, and the phase
-margin 59.9 degrees at ff_cold_rc against 60.5, 0.6 degree short. The model
+margin 59.9 degrees at ff_cold_rc against 60.5, 0.6 degree short (59.0
+degrees, 1.5 short, after the guard ring and shields of section 6). The model
 predicts the schematic and not the layout, and extraction takes 6 to 14 % of
 UGB and 2 to 4 degrees of margin. At the schematic the balanced optimum of
 the grid has about 12 % on both rows, which after extraction leaves 5 % on
@@ -272,27 +273,106 @@ load, which would add about 7 dB, lacks the headroom (section 2.5).
 
 The layout is drawn in Magic by layout/miller_ota.tcl from the committed
 sizing, on the placement and routing procedures of layout/lib/place.tcl, which
-the folded cascode will share. Its floorplan is shown below. The picture is generated from the GDS by KLayout
-(`make layoutplot`), with the kit's layer colours.
+the folded cascode will share. Its floorplan is shown below. The picture is
+generated from the GDS by KLayout (`make layoutplot`), with the kit's layer
+colours.
 
 ![miller_ota floorplan](layout_miller_ota.png)
 
-The rows are listed below from the bottom of the cell up. The input pair is
-split into two rows of four segments each (M1 M2 M2 M1 under M2 M1 M1 M2), so
-both halves share one centroid, and the load mirror is interdigitated in
-pairs of fingers (M3 M4 M4 M3). M6 and M7 are each split in halves, and the
-second halves stand beside the pair.
+### 6.1 Floorplan
 
-| Row | Devices, left to right | Bulk |
-|---|---|---|
-| 1 | M3 and M4 interdigitated, M6a | VSS |
-| 2 | M1 and M2 (first centroid row), M7b | TAIL, VDD |
-| 3 | M2 and M1 (second centroid row), M6b | TAIL, VSS |
-| 4 | M8, M5, M7a | VDD |
+The first stage stands on the left inside one p+ guard ring, and the second
+stage on the right, past a corridor that carries the shielded CC_A route. The
+rows are listed below from the bottom of the cell up, with the GDS instance
+name of each device. The load mirror is a two-row common centroid in units of
+two fingers (M3 M4 M4 M3 M3 M4 under M4 M3 M3 M4 M4 M3), and the input pair a
+two-row common centroid of four segments (M1 M2 M2 M1 under M2 M1 M1 M2). M8
+stands in the middle of the tail source M5, between its halves of 12
+fingers, with a dummy finger at each end of the row. M6 is split in two parts
+and M7 in three.
 
-The guard ring encloses rows 2 and 3 of the input pair only. RZ stands in a
-column right of the rows, and CC to its right with a VSS plate on Metal4
-under its bottom plate. CC_B runs up the RZ column on Metal3 with a VSS
-shield, and CC_A on a Metal5 trunk without one. The ring round the whole
-first stage and the shield of CC_A are still open items of the
-specification.
+| Row | Inside the ring | Outside the ring | Bulk |
+|---|---|---|---|
+| 1 | M3M4_1 (M3, M4) | M6a, RZ | VSS |
+| 2 | M3M4_2 (M4, M3) | M6b | VSS |
+| 3 | M1M2_1 (M1, M2) | M7a | TAIL, VDD |
+| 4 | M1M2_2 (M2, M1) | M7b | TAIL, VDD |
+| 5 | M5M8 (M5, M8, M5) | M7c | VDD |
+
+CC stands right of the rows, on a VSS plate of Metal4 bands under its bottom
+plate. The cell measures 199.1 x 60.5 um (12043 um2).
+
+### 6.2 Guard ring and shields
+
+The p+ ring carries contacts along all four sides and is tied to VSS in
+three ways: Metal1 stubs to the bars of row 1 every 5 um, a via stack from
+Metal1 to a TopMetal1 strap along its left side (the VSS pin), and the
+corridor's Metal2 plate over its right side. The input pair sits in its own
+n-well with an n+ ring tied to TAIL.
+
+CC_A leaves each strap (the drains of M2 and M4, the gates of M6) on a Metal3
+lead into the corridor and runs on a Metal4 spine down to a channel under
+row 1, which ends at RZ's lower end. Every lead has VSS Metal2 under it and
+VSS Metal4 over it. The spine and the channel have VSS Metal3 under them,
+Metal5 over them and Metal4 walls beside them. The Metal3 under the spine is
+cut only where a lead lands. CC_B is a via stack inside RZ's outline, on its
+upper end, and a TopMetal1 lead of 1.4 um onto CC's top plate, over VSS
+Metal5. The lead is shorter than the via zone, so it has no TopMetal2 over
+it.
+
+`make layoutcheck` runs layout/check_layout.py on the built GDS with the
+rules of layout/miller_ota.rules.toml, listed below, and CI runs it in every
+build. A device's own source, drain and gate straps lie within the reach of
+its outline and are its terminals.
+
+| Rule | Value |
+|---|---|
+| ring net | VSS |
+| devices inside the ring | M3M4_1, M3M4_2, M1M2_1, M1M2_2, M5M8 |
+| longest ring stretch without a contact | 1.5 um |
+| CC_A on Metal4 | VSS Metal3 under, VSS Metal5 over |
+| CC_A on Metal3 | VSS Metal2 under, VSS Metal4 over |
+| CC_B on TopMetal1 | VSS Metal5 under, VSS TopMetal2 over |
+| via zone, the longest unshielded stretch | 2.0 um |
+| reach of a terminal's straps | 1.4 um (CC_A), 0 (CC_B) |
+
+### 6.3 Supply and output wiring
+
+Each row's source straps carry a TopMetal1 strap of 2.7 um, fed by via
+stacks (Via3 to TopVia1) every 2 um wherever Metal4 and Metal5 leave room.
+The VSS straps of rows 1 and 2 cross the corridor, where they also tie the
+shield's Metal5, and meet the ring's left strap. The VDD straps of rows 3 to
+5 are joined at both ends of the second-stage column. OUT runs on four Metal4
+verticals of 1.2 um, each with a Via3 array on every drain strap, and a
+Metal5 run onto CC's bottom plate. Every pin is a TopMetal1 pad or strap, so
+the LEF leaves each pin open from TopMetal2.
+
+In the earlier layout the top row (M8, M5, M7a) was fed through one 0.6 um
+Metal4 strap. The extraction put 424 uA through 14 ohm there, so M8's source
+sat lower than M7b's, and M7 carried more current than the schematic's. The
+extracted supply current then lay 14 to 19 uA (2.0 to 2.7 %) above the
+schematic's. With the straps it lies within 0.2 uA of it at every corner, and
+a goal of signoff/miller_ota.toml holds the worst extracted supply current
+under 696.4 uA, 1 % above the schematic's worst.
+
+### 6.4 What the ring and shields cost
+
+The extracted figures of the earlier layout (CI run of e2e7795) and of this
+one (a sign-off run of the tree of the commit that drew it) are listed below.
+
+| Figure | Layout | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_cold_rc | ss_hot_rc |
+|---|---|---|---|---|---|---|---|---|
+| UGB (MHz) | earlier | 58.99 | 95.83 | 46.00 | 81.63 | 46.26 | 96.66 | 42.09 |
+| | ring and shields | 59.00 | 96.17 | 46.00 | 81.69 | 46.25 | 96.77 | 42.10 |
+| phase margin (deg) | earlier | 67.77 | 65.23 | 70.38 | 63.45 | 60.38 | 59.87 | 66.25 |
+| | ring and shields | 67.21 | 64.31 | 69.86 | 62.80 | 59.81 | 59.02 | 65.76 |
+| DC gain (dB) | earlier | 57.53 | 59.19 | 56.21 | 58.89 | 55.85 | 58.89 | 56.21 |
+| | ring and shields | 57.84 | 59.55 | 56.51 | 59.25 | 56.12 | 59.25 | 56.51 |
+| supply current (uA) | earlier | 702.2 | 701.7 | 698.6 | 708.1 | 703.9 | 708.1 | 698.6 |
+| | ring and shields | 686.2 | 683.5 | 684.4 | 689.4 | 689.3 | 689.4 | 684.4 |
+
+The UGB moves by less than 0.4 % at every corner. The phase margin falls by
+0.5 to 0.9 degrees, because the shields and the plate under CC add
+capacitance to VSS at CC_A and CC_B. The DC gain rises by 0.3 dB, because M7
+no longer carries the surplus current that raised the output conductance.
+Every binding row still holds at every corner.

@@ -55,12 +55,12 @@ def osdi(tmp_path_factory):
 # ---- measured figures ------------------------------------------------------
 def test_figures_are_read_at_tt_in_si_units():
     figures = behaviour.read_figures(VALUES)
-    assert figures["dc_gain"] == pytest.approx(57.5302)
-    assert figures["ugb"] == pytest.approx(58.99052e6)
-    assert figures["phase_margin"] == pytest.approx(67.774024842)
-    assert figures["noise_1mhz"] == pytest.approx(6.649762141e-9)
-    assert figures["supply_current"] == pytest.approx(702.22403744e-6)
-    assert figures["dc_error"] == pytest.approx(0.54598026318e-3)
+    assert figures["dc_gain"] == pytest.approx(57.83868)
+    assert figures["ugb"] == pytest.approx(58.98566e6)
+    assert figures["phase_margin"] == pytest.approx(67.155441345)
+    assert figures["noise_1mhz"] == pytest.approx(6.6900974943e-9)
+    assert figures["supply_current"] == pytest.approx(686.24654134e-6)
+    assert figures["dc_error"] == pytest.approx(0.389799834e-3)
 
 
 def test_missing_values_file_fails(tmp_path):

@@ -2,7 +2,7 @@
 
 folded_ota is a PMOS-input folded cascode, the single-stage rival of miller_ota on the same ports and bench conditions. The pair folds into NMOS sinks under NMOS cascodes, and a wide-swing PMOS cascode mirror turns the two branches into the single-ended output. The 10 uA drawn from IBIAS sets the tail source and three bias branches for the cascode gates.
 
-Every figure of this datasheet was measured by `signoff run signoff/folded_ota.toml` on the schematic, because the cell has no layout yet. The run was made in the work tree at commit e2e7795, and its report is dated 2026-12-22 00:28 UTC. signoff 1.6c gave the verdict OPEN.
+Every figure of this datasheet was measured by `signoff run signoff/folded_ota.toml` on the schematic, because the cell has no layout yet. The run was made in the work tree at commit 5f6d2fe, and its report is dated 2026-12-22 02:04 UTC. signoff 1.6c gave the verdict OPEN.
 
 ## 1 Circuit
 

@@ -2,7 +2,7 @@
 
 miller_ota is the two-stage Miller op-amp of the receiver's baseband TIA. A PMOS input pair at VCM = 0.4 V drives an NMOS mirror load, and an NMOS common-source stage with a PMOS current source drives OUT. Cc in series with Rz compensates the loop from the first stage's output to OUT. A PMOS reference diode takes the 10 uA drawn from IBIAS and sets the tail and output sources by finger count.
 
-Every figure of this datasheet was measured by `signoff run signoff/miller_ota.toml` on the extracted layout (RC). The run was made in the work tree at commit e2e7795, and its report is dated 2026-12-22 00:28 UTC. signoff 1.6c gave the verdict PASS.
+Every figure of this datasheet was measured by `signoff run signoff/miller_ota.toml` on the extracted layout (RC). The run was made in the work tree at commit 5f6d2fe, and its report is dated 2026-12-22 02:04 UTC. signoff 1.6c gave the verdict PASS.
 
 ## 1 Circuit
 
@@ -54,32 +54,32 @@ The table below gives each row of the specification with its figure at tt and th
 
 | Row | Conditions | Minimum | Typical | Maximum | Unit | Limit | Status |
 |---|---|---|---|---|---|---|---|
-| dc_gain | open-loop gain at 1 Hz, 2 pF parallel 5 kohm to VCM = 0.4 V | 55.85 | 57.53 | 59.19 | dB | >= 50 | met |
-| ugb | unity-gain frequency of the open-loop gain | 42.09 | 58.99 | 96.66 | MHz | >= 40 | met |
-| phase_margin | phase margin of the loop gain of the unity-gain follower with its load, broken by a loop probe at INN | 59.87 | 67.77 | 70.38 | deg | >= 55 | met |
-| noise_1mhz | input-referred voltage noise density at 1 MHz | 5.303 | 6.650 | 7.829 | nV/rtHz | <= 10 | met |
-| supply_current | current of the VDD source, bias current included | 698.6 | 702.2 | 708.1 | uA | <= 800 | met |
-| offset_sigma | input offset of the unity-gain follower at VCM, 40 fixed-seed mismatch samples at each corner, sigma of 40 samples | 0.3182 | 0.3205 | 0.3223 | mV | <= 2.5 | met |
-| psrr_1mhz | supply rejection from VDD at 1 MHz | 76.39 | 80.44 | 86.17 | dB | >= 40 | met (stretch) |
-| psrr_vss_1mhz | supply rejection from VSS at 1 MHz | 36.80 | 38.94 | 41.60 | dB | >= 40 | missed (stretch) |
-| cmrr_1mhz | common-mode rejection at 1 MHz | 64.71 | 67.81 | 69.67 | dB | >= 60 | met (stretch) |
-| slew_rate | smaller of the rising and falling peak slopes of OUT, unity-gain follower, input stepped between 0.2 and 0.6 V | 46.21 | 55.61 | 71.92 | V/us | >= 30 | met (stretch) |
-| area | drawn area of the cell |  | 10387 |  | um2 | <= 15000 | met (stretch) |
-| dc_error | distance of the open-loop bench's output from VCM, which makes its figures valid | 0.3951 | 0.5460 | 0.6933 | mV | <= 5 | met (stretch) |
-| tia_error_dc | transimpedance error of the default TIA network at DC | 0.09394 | 0.1188 | 0.1490 | dB | <= 0.1 | missed (stretch) |
-| tia_error_edge | transimpedance error of the default TIA network at the 2 MHz channel edge | 0.2191 | 0.2699 | 0.3248 | dB | <= 1 | met (stretch) |
+| dc_gain | open-loop gain at 1 Hz, 2 pF parallel 5 kohm to VCM = 0.4 V | 56.12 | 57.84 | 59.55 | dB | >= 50 | met |
+| ugb | unity-gain frequency of the open-loop gain | 42.10 | 58.99 | 96.68 | MHz | >= 40 | met |
+| phase_margin | phase margin of the loop gain of the unity-gain follower with its load, broken by a loop probe at INN | 58.97 | 67.16 | 69.82 | deg | >= 55 | met |
+| noise_1mhz | input-referred voltage noise density at 1 MHz | 5.342 | 6.690 | 7.870 | nV/rtHz | <= 10 | met |
+| supply_current | current of the VDD source, bias current included | 683.5 | 686.2 | 689.4 | uA | <= 800 | met |
+| offset_sigma | input offset of the unity-gain follower at VCM, 40 fixed-seed mismatch samples at each corner, sigma of 40 samples | 0.2994 | 0.3005 | 0.3009 | mV | <= 2.5 | met |
+| psrr_1mhz | supply rejection from VDD at 1 MHz | 75.09 | 77.94 | 81.26 | dB | >= 40 | met (stretch) |
+| psrr_vss_1mhz | supply rejection from VSS at 1 MHz | 36.82 | 38.96 | 41.63 | dB | >= 40 | missed (stretch) |
+| cmrr_1mhz | common-mode rejection at 1 MHz | 67.80 | 71.36 | 74.64 | dB | >= 60 | met (stretch) |
+| slew_rate | smaller of the rising and falling peak slopes of OUT, unity-gain follower, input stepped between 0.2 and 0.6 V | 43.11 | 55.31 | 71.20 | V/us | >= 30 | met (stretch) |
+| area | drawn area of the cell |  | 12043 |  | um2 | <= 15000 | met (stretch) |
+| dc_error | distance of the open-loop bench's output from VCM, which makes its figures valid | 0.2194 | 0.3898 | 0.5507 | mV | <= 5 | met (stretch) |
+| tia_error_dc | transimpedance error of the default TIA network at DC | 0.08913 | 0.1138 | 0.1437 | dB | <= 0.1 | missed (stretch) |
+| tia_error_edge | transimpedance error of the default TIA network at the 2 MHz channel edge | 0.2123 | 0.2629 | 0.3168 | dB | <= 1 | met (stretch) |
 
 The sigma of the offset samples at each corner is given below.
 
 | Corner | Samples | Sigma | Unit |
 |---|---|---|---|
-| tt | 40 | 0.3205 | mV |
-| ss_cold | 40 | 0.3195 | mV |
-| ss_hot | 40 | 0.3182 | mV |
-| ff_cold | 40 | 0.3223 | mV |
-| ff_hot | 40 | 0.3200 | mV |
+| tt | 40 | 0.3005 | mV |
+| ss_cold | 40 | 0.2994 | mV |
+| ss_hot | 40 | 0.2999 | mV |
+| ff_cold | 40 | 0.3009 | mV |
+| ff_hot | 40 | 0.3007 | mV |
 
-At tt the samples have a mean of 0.556 mV.
+At tt the samples have a mean of 0.450 mV.
 
 ## 5 Plots
 

@@ -358,21 +358,24 @@ under 696.4 uA, 1 % above the schematic's worst.
 ### 6.4 What the ring and shields cost
 
 The extracted figures of the earlier layout (CI run of e2e7795) and of this
-one (a sign-off run of the tree of the commit that drew it) are listed below.
+one (CI run of 5f6d2fe) are listed below.
 
 | Figure | Layout | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_cold_rc | ss_hot_rc |
 |---|---|---|---|---|---|---|---|---|
 | UGB (MHz) | earlier | 58.99 | 95.83 | 46.00 | 81.63 | 46.26 | 96.66 | 42.09 |
-| | ring and shields | 59.00 | 96.17 | 46.00 | 81.69 | 46.25 | 96.77 | 42.10 |
+| | ring and shields | 58.99 | 96.07 | 45.99 | 81.65 | 46.24 | 96.68 | 42.10 |
 | phase margin (deg) | earlier | 67.77 | 65.23 | 70.38 | 63.45 | 60.38 | 59.87 | 66.25 |
-| | ring and shields | 67.21 | 64.31 | 69.86 | 62.80 | 59.81 | 59.02 | 65.76 |
+| | ring and shields | 67.16 | 64.28 | 69.82 | 62.74 | 59.77 | 58.97 | 65.72 |
 | DC gain (dB) | earlier | 57.53 | 59.19 | 56.21 | 58.89 | 55.85 | 58.89 | 56.21 |
 | | ring and shields | 57.84 | 59.55 | 56.51 | 59.25 | 56.12 | 59.25 | 56.51 |
 | supply current (uA) | earlier | 702.2 | 701.7 | 698.6 | 708.1 | 703.9 | 708.1 | 698.6 |
 | | ring and shields | 686.2 | 683.5 | 684.4 | 689.4 | 689.3 | 689.4 | 684.4 |
 
-The UGB moves by less than 0.4 % at every corner. The phase margin falls by
-0.5 to 0.9 degrees, because the shields and the plate under CC add
-capacitance to VSS at CC_A and CC_B. The DC gain rises by 0.3 dB, because M7
-no longer carries the surplus current that raised the output conductance.
-Every binding row still holds at every corner.
+The UGB moves by less than 0.3 % at every corner, and the phase margin falls
+by 0.5 to 1.0 degrees. A local sign-off run of an intermediate layout, not
+committed, which had the ring and the CC_A shield but left the plate under CC
+unconnected and CC_B's stack beside RZ, lost less than 0.15 degrees at every
+corner. Most of the loss therefore comes from the CC_B end and the plate, and
+little from the CC_A shield. The DC gain rises by 0.3 dB, because M7 no
+longer carries the surplus current that raised the output conductance. Every
+binding row still holds at every corner.

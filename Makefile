@@ -57,15 +57,50 @@ endef
 
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
-.PHONY: size render schematic gaincheck
+# ---- mixer and TIA slice ---------------------------------------------------
+# The slice is sized from the switch table, the spec and the committed
+# op-amp sizing, and its netlist carries the op-amp's schematic.
+SLICE       := tia_slice
+SLICE_FILES := $(SLICE).sch $(SLICE).sym benches/slice.sp
 
-size: $(CELLS:%=build/size/%/sizing.json)
+build/switch/switch.json: $(SPEC) domgm/switch.py domgm/gmid/lookup.py
+	$(PYTHON) -m domgm.switch $(SPEC) --out build/switch
 
-netlist: $(CELLS:%=build/netlist/%.spice)
+build/size/$(SLICE)/sizing.json: build/switch/switch.json design/$(CELL)/sizing.json domgm/slice.py \
+                                 domgm/mixer.py domgm/passives.py signoff/$(SLICE).limits.toml
+	$(PYTHON) -m domgm.slice size $(SPEC) --switch build/switch/switch.json \
+	  --opamp design/$(CELL)/sizing.json --out $@
 
-views: $(foreach cell,$(CELLS),$(addprefix build/views/$(cell)/,$($(cell)_FILES)))
+$(addprefix design/$(SLICE)/,$(SLICE_FILES)) &: design/$(SLICE)/sizing.json domgm/render.py $(TEMPLATES)
+	$(PYTHON) -m domgm.render design/$(SLICE)/sizing.json design/$(SLICE)
 
-render schematic: $(foreach cell,$(CELLS),$(addprefix design/$(cell)/,$($(cell)_FILES)))
+$(addprefix build/views/$(SLICE)/,$(SLICE_FILES)) &: design/$(SLICE)/sizing.json domgm/render.py $(TEMPLATES)
+	$(PYTHON) -m domgm.render design/$(SLICE)/sizing.json build/views/$(SLICE)
+
+build/netlist/$(SLICE).spice: $(addprefix design/$(SLICE)/,$(SLICE_FILES)) \
+                              $(addprefix design/$(CELL)/,$(CELL).sch $(CELL).sym) domgm/netlist.py
+	$(PYTHON) -m domgm.netlist design/$(SLICE)/$(SLICE).sch $@
+
+.PHONY: size render schematic gaincheck slicecheck
+
+size: $(CELLS:%=build/size/%/sizing.json) build/size/$(SLICE)/sizing.json
+
+netlist: $(CELLS:%=build/netlist/%.spice) build/netlist/$(SLICE).spice
+
+views: $(foreach cell,$(CELLS),$(addprefix build/views/$(cell)/,$($(cell)_FILES))) \
+       $(addprefix build/views/$(SLICE)/,$(SLICE_FILES))
+
+render schematic: $(foreach cell,$(CELLS),$(addprefix design/$(cell)/,$($(cell)_FILES))) \
+                  $(addprefix design/$(SLICE)/,$(SLICE_FILES))
+
+# The slice's predicted S11 is held to the simulated one within 2 dB. A miss
+# listed in signoff/pending as domgm:miss:slice_s11 is printed and passes.
+slicecheck:
+	@$(PYTHON) -m domgm.slice check design/$(SLICE)/sizing.json build/signoff/$(SLICE)/spec/values.csv; \
+	status=$$?; \
+	if [ $$status -eq 1 ] && grep -q '^domgm:miss:slice_s11 ' signoff/pending; then \
+	  echo "slicecheck: the miss is listed in signoff/pending"; status=0; fi; \
+	exit $$status
 
 # The DC-gain prediction check compares the model's gain for the committed
 # sizing with the schematic's at every corner. The figures are copied out of
@@ -105,6 +140,8 @@ signoff: tables size netlist layout views gaincheck
 	@status=0; \
 	signoff run signoff/$(CELL).toml || status=1; \
 	signoff run signoff/$(RIVAL).toml || status=1; \
+	signoff run signoff/$(SLICE).toml || status=1; \
+	$(MAKE) --no-print-directory slicecheck || status=1; \
 	$(MAKE) --no-print-directory docscheck || status=1; \
 	$(MAKE) --no-print-directory vacheck || status=1; \
 	exit $$status

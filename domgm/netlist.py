@@ -118,33 +118,41 @@ def symbol_pins(path):
 
 # ---- netlist ---------------------------------------------------------------
 def parse_subckt(text, cell):
-    lines = text.splitlines()
+    """Ports and device lines of the cell's subcircuit. A hierarchical cell's
+    netlist also holds the subcircuits of its own symbols, which are skipped."""
     header = None
     body = []
+    inside = False
     ended = False
-    for line in lines:
+    names = []
+    for line in text.splitlines():
         words = line.split()
         if not words:
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if header is not None:
-                raise NetlistError("the netlist holds more than one .subckt")
-            header = words[1:]
-            continue
-        if header is None:
+            if inside:
+                raise NetlistError(f"subcircuit {words[1] if len(words) > 1 else '?'} starts inside another")
+            inside = True
+            names.append(words[1] if len(words) > 1 else "")
+            if names[-1] == cell:
+                if header is not None:
+                    raise NetlistError(f"the netlist holds more than one .subckt {cell}")
+                header = words[1:]
             continue
         if keyword == ".ends":
-            ended = True
-            break
-        body.append(line)
-    if header is None:
+            if inside and names[-1] == cell:
+                ended = True
+            inside = False
+            continue
+        if inside and names[-1] == cell:
+            body.append(line)
+    if not names:
         raise NetlistError("the netlist holds no .subckt line")
+    if header is None:
+        raise NetlistError(f"the netlist's subcircuit is named {names[0] or 'nothing'}, not {cell}")
     if not ended:
         raise NetlistError("the netlist's .subckt has no .ends")
-    if not header or header[0] != cell:
-        named = header[0] if header else "nothing"
-        raise NetlistError(f"the netlist's subcircuit is named {named}, not {cell}")
     devices = [line for line in body if line.lstrip()[0] not in "*.+"]
     return header[1:], devices
 
@@ -172,9 +180,12 @@ def run_xschem(schematic, out_dir, environment):
     except OSError as error:
         raise NetlistError(f"cannot create {home / '.xschem'}: {error.strerror}") from None
 
+    # The design folder is on the symbol path, so a cell can place another
+    # cell's symbol as CELL/CELL.sym.
+    design = Path(schematic).resolve().parent.parent
     command = [xschem, "-n", "-s", "-q", "-x",
                "--rcfile", str(rcfile),
-               "--tcl", "set undo_type memory; set top_is_subckt 1",
+               "--tcl", f"set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :{design}",
                "-o", str(out_dir),
                str(schematic)]
     try:

@@ -130,7 +130,10 @@ def load_sizing(path):
         raise SizingError(f"{path}: not valid JSON ({error})") from None
     if not isinstance(sizing, dict):
         raise SizingError(f"{path}: top level is not an object")
-    check_sizing(sizing)
+    if sizing.get("cell") == SLICE.name:
+        check_slice_sizing(sizing)
+    else:
+        check_sizing(sizing)
     return sizing
 
 
@@ -382,6 +385,185 @@ def symbol_pins(sizing):
     return pins
 
 
+# ---- mixer and TIA slice --------------------------------------------------
+@dataclass
+class Slice:
+    name: str
+    title: str
+    pitch: int
+    opamp_symbol: str
+    benches: tuple
+
+
+# The op-amp's symbol is named from the design folder, which domgm.netlist
+# puts on the symbol path, so the committed schematic is the same in every
+# clone.
+SLICE = Slice(name="tia_slice", title="4-path mixer and TIA slice", pitch=800,
+              opamp_symbol="miller_ota/miller_ota.sym", benches=("slice",))
+
+# slot offsets within one path, from its switch
+SLICE_SLOTS = {
+    #        x     y   rot  flip
+    "S":   (   0, -300, 0,  0),
+    "CBB": ( 140, -120, 0,  0),
+    "RS":  ( 280, -120, 0,  0),
+    "RF":  ( 420, -300, 0,  0),
+    "CF":  ( 560, -300, 0,  0),
+    "X":   ( 460,  100, 0,  0),
+}
+SLICE_PIN_PITCH = 40
+
+
+def check_slice_sizing(sizing):
+    where = "slice sizing"
+    require(sizing, "finger_width_um", float, where)
+    expected = slice_ports(sizing.get("phases"))
+    if list(sizing.get("ports") or []) != expected:
+        raise SizingError(f"{where}: 'ports' must be {' '.join(expected)}, not {sizing.get('ports')!r}")
+    switch = sizing.get("switch")
+    if not isinstance(switch, dict):
+        raise SizingError(f"{where}: 'switch' must be an object")
+    if require(switch, "model", str, "switch") != "sg13_lv_nmos":
+        raise SizingError(f"switch: model '{switch['model']}' is not sg13_lv_nmos")
+    require(switch, "l_um", float, "switch")
+    require(switch, "fingers", int, "switch")
+    for key in ("r_series", "r_f", "c_bb", "c_f"):
+        part = sizing.get(key)
+        if not isinstance(part, dict):
+            raise SizingError(f"{where}: '{key}' must be an object")
+        for size in ("w_um", "l_um"):
+            require(part, size, float, key)
+    for key in ("c_bb", "c_f"):
+        require(sizing[key], "m", int, key)
+    if sizing.get("opamp") != "miller_ota":
+        raise SizingError(f"{where}: 'opamp' must be miller_ota, not {sizing.get('opamp')!r}")
+    bench = sizing.get("bench")
+    if not isinstance(bench, dict):
+        raise SizingError(f"{where}: 'bench' must be an object")
+    for key in ("lo_hz", "rf_hz", "source_ohm", "amplitude_v", "vcm_v", "bias_a", "step_s",
+                "settle_s", "window_s", "stop_s"):
+        require(bench, key, float, "bench")
+
+
+def slice_ports(phases):
+    if not isinstance(phases, list) or not phases or not all(
+            isinstance(phase, int) and not isinstance(phase, bool) for phase in phases):
+        raise SizingError(f"slice sizing: 'phases' must be a list of degrees, not {phases!r}")
+    return (["RF"] + [f"LO{phase}" for phase in phases] + ["VCM"]
+            + [f"IB{phase}" for phase in phases] + [f"OUT{phase}" for phase in phases]
+            + ["VDD", "VSS"])
+
+
+def slice_cell(phases):
+    slots = {}
+    for index, phase in enumerate(phases):
+        for role, (x, y, rot, flip) in SLICE_SLOTS.items():
+            slots[f"{role}{phase}"] = (x + index * SLICE.pitch, y, rot, flip)
+    return Cell(title=SLICE.title, slots=slots)
+
+
+def cmim_parts(name, part):
+    return "\n".join([
+        f"name={name}",
+        "model=cap_cmim",
+        f"w={microns(part['w_um'])}",
+        f"l={microns(part['l_um'])}",
+        f"m={part['m']}",
+        "spiceprefix=X",
+    ])
+
+
+def rppd_part(name, part, body):
+    return rppd_properties({"name": name, "w_um": part["w_um"], "l_um": part["l_um"],
+                            "model": "rppd", "bulk": body, "bends": 0})
+
+
+def draw_slice(sizing):
+    phases = sizing["phases"]
+    drawing = Drawing(slice_cell(phases))
+    switch = sizing["switch"]
+    for phase in phases:
+        bb, inn, out = f"BB{phase}", f"IN{phase}", f"OUT{phase}"
+        name = f"S{phase}"
+        device = {"name": name, "model": switch["model"], "l_um": switch["l_um"],
+                  "fingers": switch["fingers"]}
+        drawing.place(name, f"{KIT_LIBRARY}/sg13_lv_nmos.sym",
+                      mos_properties(device, sizing["finger_width_um"]))
+        offsets = MOS_PIN_OFFSETS["sg13_lv_nmos"]
+        drawing.stub(name, offsets["d"], "RF")
+        drawing.stub(name, offsets["g"], f"LO{phase}")
+        drawing.stub(name, offsets["s"], bb)
+        drawing.stub(name, offsets["b"], "VSS", BULK_STUB)
+
+        for role, part, top, bottom in (("CBB", "c_bb", bb, "VCM"), ("CF", "c_f", out, inn)):
+            name = f"{role}{phase}"
+            drawing.place(name, f"{KIT_LIBRARY}/cap_cmim.sym", cmim_parts(name, sizing[part]))
+            drawing.stub(name, TWO_PIN_OFFSETS[0], top)
+            drawing.stub(name, TWO_PIN_OFFSETS[1], bottom)
+        for role, part, plus, minus in (("RS", "r_series", bb, inn), ("RF", "r_f", out, inn)):
+            name = f"{role}{phase}"
+            drawing.place(name, f"{KIT_LIBRARY}/rppd.sym", rppd_part(name, sizing[part], "VSS"))
+            drawing.stub(name, TWO_PIN_OFFSETS[0], plus)
+            drawing.stub(name, TWO_PIN_OFFSETS[1], minus)
+
+        name = f"X{phase}"
+        drawing.place(name, SLICE.opamp_symbol, f"name={name}")
+        nets = {"INP": "VCM", "INN": inn, "OUT": out, "IBIAS": f"IB{phase}", "VDD": "VDD",
+                "VSS": "VSS"}
+        for pin, net in nets.items():
+            x, y, _, _ = SYMBOL_PINS[pin]
+            drawing.stub(name, (x, y), net)
+
+    x, y = PORT_COLUMN
+    for index, port in enumerate(sizing["ports"]):
+        kind = "opin" if port.startswith("OUT") else "iopin" if port in ("VDD", "VSS") else "ipin"
+        drawing.instance(f"{kind}.sym", x, y + index * PORT_PITCH, 0, 0,
+                         f"name=p{index + 1} lab={port}")
+    return drawing
+
+
+def slice_symbol_pins(sizing):
+    ports = sizing["ports"]
+    left = [port for port in ports if not port.startswith("OUT") and port not in ("VDD", "VSS")]
+    right = [port for port in ports if port.startswith("OUT")]
+    height = SLICE_PIN_PITCH * (len(left) + 1)
+    top = -height // 2
+    pins = []
+    for side, names, sign in (("left", left, -1), ("right", right, 1)):
+        for index, port in enumerate(names):
+            y = top + SLICE_PIN_PITCH * (index + 1)
+            x, body = sign * 130, sign * 100
+            (x1, y1), (x2, y2) = sorted([(x, y), (body, y)])
+            pins.append({"name": port, "direction": "out" if side == "right" else "in",
+                         "line": (x1, y1, x2, y2), "box": (x - 2.5, y - 2.5, x + 2.5, y + 2.5),
+                         "text": (x + (5 if sign < 0 else -35), y - 12.5)})
+    for port, y, body in (("VDD", top - 30, top), ("VSS", -top + 30, -top)):
+        (x1, y1), (x2, y2) = sorted([(0, y), (0, body)])
+        pins.append({"name": port, "direction": "inout", "line": (x1, y1, x2, y2),
+                     "box": (-2.5, y - 2.5, 2.5, y + 2.5), "text": (5, y - 12.5 if y < 0 else y - 5)})
+    return pins, (-100, top, 100, -top)
+
+
+def slice_texts(sizing, benches=True):
+    cell = sizing["cell"]
+    drawing = draw_slice(sizing)
+    env = environment(TEMPLATES)
+    context = {"cell": cell, "generator": GENERATOR, "note": NOTE,
+               "xschem_version": XSCHEM_VERSION, "file_version": FILE_VERSION}
+    pins, body = slice_symbol_pins(sizing)
+    files = {
+        f"{cell}.sch": fill(env, "schematic.sch.j2", {
+            **context, "title": SLICE.title, "title_at": TITLE_AT, "note_at": NOTE_AT,
+            "wires": drawing.wires, "instances": drawing.instances}),
+        f"{cell}.sym": fill(env, "slice.sym.j2", {**context, "pins": pins, "body": body}),
+    }
+    if benches:
+        for bench in SLICE.benches:
+            files[f"benches/{bench}.sp"] = fill(env, f"benches/{bench}.sp.j2", {
+                **context, "sizing": sizing, "bench": sizing["bench"], "phases": sizing["phases"]})
+    return files
+
+
 # ---- templates -------------------------------------------------------------
 def braced(text):
     return "{" + str(text) + "}"
@@ -418,6 +600,8 @@ def fill(env, name, context):
 def texts(sizing, benches=True):
     """Every file of the cell as {path relative to the output folder: text}."""
     cell = sizing["cell"]
+    if cell == SLICE.name:
+        return slice_texts(sizing, benches)
     drawing = draw(sizing)
     env = environment(TEMPLATES)
     context = {"cell": cell, "generator": GENERATOR, "note": NOTE,

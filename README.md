@@ -19,6 +19,11 @@ ports, sized by the same tool from the same tables as the Miller op-amp's
 rival. It is drawn as a schematic only and measured against the stretch rows
 of signoff/folded_ota.limits.toml.
 
+The third block is `tia_slice`, the 4-path passive mixer with one TIA built on
+miller_ota on each path, simulated at schematic level in transient for its S11
+and transimpedance against the stretch rows of signoff/tia_slice.limits.toml
+and against domgm's own prediction (doc/tia_slice.md).
+
 ## 1 Commands
 
 The commands below are run from the repository root. The `domgm` command is
@@ -27,7 +32,7 @@ same from the work tree.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the tables, sizes both cells, netlists their schematics, draws the layout of miller_ota, runs the DC-gain prediction check, runs `signoff run` on signoff/miller_ota.toml and signoff/folded_ota.toml, then `make docscheck` and `make vacheck` on those runs |
+| `make` | builds the tables, sizes both op-amps and the mixer and TIA slice, netlists their schematics, draws the layout of miller_ota, runs the DC-gain prediction check, runs `signoff run` on signoff/miller_ota.toml, signoff/folded_ota.toml and signoff/tia_slice.toml, then `make slicecheck`, `make docscheck` and `make vacheck` on those runs |
 | `make test` | builds the tables, sizes, runs the pytest suite and the layout check, then the same build and sign-off, and prints signoff/pending |
 | `domgm spec specs/halow_zif4.yaml` | checks a receiver spec, prints its baseband numbers and the derived op-amp specification, and writes build/spec/halow_zif4.json; the binding rows come from signoff/miller_ota.limits.toml of the work tree, or from the file given with `--limits` |
 | `domgm tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of cornerMOSlv, or reuses them from `${XDG_CACHE_HOME:-~/.cache}/domgm` |
@@ -38,7 +43,11 @@ same from the work tree.
 | `make docscheck` | rebuilds the four documents into build/docs and fails when a figure differs from the committed copy by more than 1 %, or 0.1 dB for a figure in dB |
 | `python3 -m domgm.behaviour write --run build/signoff/miller_ota` | writes va/miller_ota.va, the behavioural Verilog-A model, with its parameters fitted at tt to the extracted netlist of that run |
 | `make vacheck` | compiles va/miller_ota.va with OpenVAF and holds the model's DC gain, UGB, phase margin and noise at 1 MHz to the extracted netlist's at tt (1 dB, 10 %, 5 degrees, 10 %) |
-| `python3 -m domgm.render SIZING OUT_DIR` | renders the schematic, symbol and benches of the cell that SIZING names (miller_ota or folded_ota) from templates/ into OUT_DIR; `make render` does so for design/CELL/ of both cells |
+| `python3 -m domgm.render SIZING OUT_DIR` | renders the schematic, symbol and benches of the cell that SIZING names (miller_ota, folded_ota or tia_slice) from templates/ into OUT_DIR; `make render` does so for design/CELL/ of every cell |
+| `python3 -m domgm.switch specs/halow_zif4.yaml --out build/switch` | reads r_on W and the drain capacitance of the mixer switch from the gm/ID tables at the slice's corners, sizes the switch to the spec's r_on at typical, and writes switch_table.csv and switch.json |
+| `python3 -m domgm.slice size specs/halow_zif4.yaml --switch build/switch/switch.json --opamp design/miller_ota/sizing.json --out FILE` | writes the slice's sizing.json: the switch, R_series, R_F, C_BB and C_F as kit devices, the bench settings, and the predicted S11 and transimpedance at every corner |
+| `make slicecheck` | holds the slice's predicted S11 at tt to the simulated one of the last sign-off run within 2 dB; a miss listed in signoff/pending as domgm:miss:slice_s11 is printed and passes |
+| `python3 -m domgm.slicefft FILE --lo F --rf F --window T` | the slice bench's post script: S11 and transimpedance from the FFT of the RF port's voltage and current and of OUT0 - OUT180 |
 
 Other targets are `make tables`, `make size`, `make gaincheck`, `make netlist`,
 `make layout`, `make layoutcheck` (guard ring and shields of the miller_ota GDS, by layout/check_layout.py against layout/miller_ota.rules.toml), `make layoutplot` (the floorplan picture of the miller_ota design note), `make views`,
@@ -73,11 +82,11 @@ listed in signoff/pending, which CI prints at the end of every run.
 | Folder | Contents |
 |---|---|
 | domgm/ | the Python package |
-| design/miller_ota/, design/folded_ota/ | sizing.json, and the schematic, symbol and ngspice benches rendered from it |
+| design/miller_ota/, design/folded_ota/, design/tia_slice/ | sizing.json, and the schematic, symbol and ngspice benches rendered from it |
 | templates/ | jinja2 templates of the schematic, symbol and benches |
 | layout/ | Magic script of miller_ota and its procedure library (lib/), its guard-ring and shield rules, KLayout fix-up, layout check and floorplan picture |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | sizing notes of both cells, gm/ID tables, review table, and the generated results tables and datasheets |
+| doc/ | sizing notes of both op-amps, the slice note, gm/ID tables, review table, and the generated results tables and datasheets |
 | va/ | behavioural Verilog-A model of miller_ota, generated |
 | mk/ | make fragments of the documents and the behavioural model |
 | specs/ | receiver specs (YAML) |

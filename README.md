@@ -46,6 +46,7 @@ same from the work tree.
 | `python3 -m domgm.render SIZING OUT_DIR` | renders the schematic, symbol and benches of the cell that SIZING names (miller_ota, folded_ota or tia_slice) from templates/ into OUT_DIR; `make render` does so for design/CELL/ of every cell |
 | `python3 -m domgm.switch specs/halow_zif4.yaml --out build/switch` | reads r_on W and the drain capacitance of the mixer switch from the gm/ID tables at the slice's corners, sizes the switch to the spec's r_on at typical, and writes switch_table.csv and switch.json |
 | `python3 -m domgm.slice size specs/halow_zif4.yaml --switch build/switch/switch.json --opamp design/miller_ota/sizing.json --out FILE` | writes the slice's sizing.json: the switch, R_series, R_F, C_BB and C_F as kit devices, the bench settings, and the predicted S11 and transimpedance at every corner |
+| `make crossings` | outside CI: runs the ac, op, noise and slew benches of miller_ota (extracted and schematic) and folded_ota (schematic) at the 65 crossings of domgm.crossings through `signoff sim`, and writes doc/crossings_CELL.csv and doc/crossings_CELL.md; about an hour on 8 cores |
 | `make slicecheck` | holds the slice's predicted S11 at tt to the simulated one of the last sign-off run within 2 dB; a miss listed in signoff/pending as domgm:miss:slice_s11 is printed and passes |
 | `python3 -m domgm.slicefft FILE --lo F --rf F --window T` | the slice bench's post script: S11 and transimpedance from the FFT of the RF port's voltage and current and of OUT0 - OUT180 |
 

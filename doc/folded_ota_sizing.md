@@ -131,3 +131,34 @@ about 3.4 mA a side at the pair's gm/ID of 18.5, which puts the tail alone at ab
 eight times the 800 uA budget. It is the better cell where gain is not needed: it
 has more UGB, about half the current, and 20 dB more rejection of VSS ripple,
 because no Miller capacitor ties its output stage to VSS.
+
+## 5 Crossings
+
+The same crossings were run on the schematic of folded_ota (`make crossings`,
+on the design of commit 9ca569a), as the rival has no layout yet. The worst
+figure of each row over the 60 crossings inside the specification's ranges
+is listed below. Every figure is in doc/crossings_folded_ota.csv.
+
+| Row | Kind | Limit | Worst | Crossing | Margin |
+|---|---|---|---|---|---|
+| dc_gain | stretch | >= 50 dB | 18.03 | x_ss_85_rwcw | -63.9 % |
+| ugb | stretch | >= 40 MHz | 65.06 | x_ss_85_rwcw | +62.6 % |
+| phase_margin | stretch | >= 55 deg | 61.34 | x_sf_m40_rwcw | +11.5 % |
+| noise_1mhz | stretch | <= 10 nV/rtHz | 8.446 | x_fs_85_rwcw | +15.5 % |
+| supply_current | stretch | <= 800 uA | 390 | x_ff_85_rwcw | +51.2 % |
+| slew_rate | stretch | >= 30 V/us | 52.52 | x_ss_85_rwcw | +75.1 % |
+| dc_error | stretch | <= 5 mV | 0.5935 | x_sf_85_rwcw | +88.1 % |
+
+The DC gain misses at all 60 crossings, as at the locked corners, for the
+reason given in section 4. No other row misses. Outside the ranges the worst
+figures are as follows.
+
+| Row | Kind | Limit | Worst | Crossing | Margin |
+|---|---|---|---|---|---|
+| dc_gain | stretch | >= 50 dB | 17.54 | x_tt_125 | -64.9 % |
+| ugb | stretch | >= 40 MHz | 63.38 | x_tt_125 | +58.4 % |
+| phase_margin | stretch | >= 55 deg | 60.99 | x_ss_m40_rwcw_1v32 | +10.9 % |
+| noise_1mhz | stretch | <= 10 nV/rtHz | 9.2 | x_tt_125 | +8.0 % |
+| supply_current | stretch | <= 800 uA | 393.2 | x_ff_85_rbcb_1v32 | +50.9 % |
+| slew_rate | stretch | >= 30 V/us | 53.29 | x_ss_m40_rwcw_1v08 | +77.6 % |
+| dc_error | stretch | <= 5 mV | 0.895 | x_ff_85_rbcb_1v32 | +82.1 % |

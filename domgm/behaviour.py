@@ -2,7 +2,6 @@
 # behaviour.py  Verilog-A model of miller_ota from sign-off
 # ----------------------------------------------------------------------------
 import argparse
-import csv
 import decimal
 import math
 import os
@@ -19,6 +18,7 @@ import numpy as np
 from scipy import optimize
 
 from domgm import files, spice
+from domgm.report import ReportError, read_values
 from domgm.gmid import build
 
 CELL      = "miller_ota"
@@ -82,36 +82,23 @@ class BehaviourError(RuntimeError):
 def read_figures(values_path, corner=CORNER, rows=ROWS):
     """Figures of the extracted netlist at one corner, in SI units, by row name."""
     try:
-        with open(values_path, newline="") as stream:
-            records = list(csv.DictReader(stream))
-    except OSError as error:
-        raise BehaviourError(f"{values_path}: cannot read the measured figures "
-                             f"({error.strerror})") from None
-    except (csv.Error, UnicodeDecodeError) as error:
-        raise BehaviourError(f"{values_path}: not a readable CSV file ({error})") from None
+        table = read_values(values_path)
+    except ReportError as error:
+        raise BehaviourError(f"cannot read the measured figures: {error}") from None
 
     figures = {}
-    for record in records:
-        row = record.get("row")
-        if row not in rows or record.get("where") != corner:
+    for row, (unit, factor) in rows.items():
+        found = table[(table["row"] == row) & (table["where"] == corner)]
+        if found.empty:
             continue
-        unit, factor = rows[row]
-        if record.get("unit") != unit:
+        record = found.iloc[0]
+        if record["unit"] != unit:
             raise BehaviourError(f"{values_path}: {row} at {corner} is in "
-                                 f"{record.get('unit')!r}, expected {unit}")
-        if record.get("netlist") != "layout":
+                                 f"{record['unit']!r}, expected {unit}")
+        if record["netlist"] != "layout":
             raise BehaviourError(f"{values_path}: {row} at {corner} is from the "
-                                 f"{record.get('netlist')!r} netlist, not the extracted one")
-        try:
-            value = float(record["value"])
-        except (KeyError, TypeError, ValueError):
-            raise BehaviourError(f"{values_path}: {row} at {corner} is not a number "
-                                 f"({record.get('value')!r})") from None
-        if not math.isfinite(value):
-            raise BehaviourError(f"{values_path}: {row} at {corner} is {value}")
-        if row in figures:
-            raise BehaviourError(f"{values_path}: {row} at {corner} is given twice")
-        figures[row] = value * factor
+                                 f"{record['netlist']!r} netlist, not the extracted one")
+        figures[row] = record["value"] * factor
 
     missing = [row for row in rows if row not in figures]
     if missing:

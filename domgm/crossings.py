@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pandas as pd
 
+from domgm.report import ReportError, read_values
+
 ROOT         = Path(__file__).resolve().parents[1]
 MOS          = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 85)
@@ -107,16 +109,13 @@ def margin(value, limit):
 
 
 # ---- tables ----------------------------------------------------------------
-def read_values(path, rows, names):
+def read_figures(path, rows, names):
     """The figures of each row at each crossing of a signoff sim run."""
     try:
-        table = pd.read_csv(path)
-    except (OSError, pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as error:
-        raise CrossingError(f"cannot read {path}: {error}") from None
-    if not {"row", "where", "value"} <= set(table.columns):
-        raise CrossingError(f"{path} has no row, where and value columns")
+        table = read_values(path)
+    except ReportError as error:
+        raise CrossingError(f"cannot read the figures: {error}") from None
     table = table[table["row"].isin(rows) & table["where"].isin(names)]
-    table = table.assign(value=pd.to_numeric(table["value"], errors="coerce"))
     wide = table.pivot_table(index="where", columns="row", values="value", aggfunc="first")
     missing = [(name, row) for name in names for row in rows
                if name not in wide.index or row not in wide.columns or not math.isfinite(wide.loc[name, row])]
@@ -202,8 +201,8 @@ def markdown(cell, table, rows, extracted):
 def report(cell, extracted_values, schematic_values, out):
     rows = measured_rows(cell)
     names = [crossing.name for crossing in crossings()]
-    schematic = read_values(schematic_values, rows, names)
-    extracted = read_values(extracted_values, rows, names) if extracted_values else None
+    schematic = read_figures(schematic_values, rows, names)
+    extracted = read_figures(extracted_values, rows, names) if extracted_values else None
     table = frame(extracted, schematic, rows)
     text, misses = markdown(cell, table, rows, extracted is not None)
     out = Path(out)

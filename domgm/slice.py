@@ -9,11 +9,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-import pandas as pd
 from scipy.optimize import brentq
 
 from domgm import files, mixer, passives
 from domgm import spec as receiver
+from domgm.report import ReportError, read_values
 
 CELL          = "tia_slice"
 GENERATOR     = "python3 -m domgm.slice size"
@@ -245,18 +245,15 @@ def size(spec_path, switch_path, opamp_path, limits=LIMITS, values=None):
 # ---- check -----------------------------------------------------------------
 def read_figures(path, corner="tt"):
     try:
-        table = pd.read_csv(path)
-    except (OSError, pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as error:
-        raise SliceError(f"cannot read the simulated figures {path}: {error}") from None
-    if not {"row", "where", "value"} <= set(table.columns):
-        raise SliceError(f"{path} has no row, where and value columns")
+        table = read_values(path)
+    except ReportError as error:
+        raise SliceError(f"cannot read the simulated figures: {error}") from None
     figures = {}
     for row in ("s11", "transimpedance"):
         found = table[(table["row"] == row) & (table["where"] == corner)]["value"]
-        value = pd.to_numeric(found, errors="coerce")
-        if len(value) != 1 or not math.isfinite(value.iloc[0]):
+        if len(found) != 1:
             raise SliceError(f"{path} gives no single {row} at {corner}")
-        figures[row] = float(value.iloc[0])
+        figures[row] = float(found.iloc[0])
     return figures
 
 

@@ -74,7 +74,7 @@ def test_a_missing_figure_fails(tmp_path):
     rows = crossings.measured_rows("miller_ota")
     path = values_file(tmp_path / "values.csv", NAMES, rows, skip=("ugb", "x_fs_85_rbcw"))
     with pytest.raises(crossings.CrossingError, match="lacks 1 figures .ugb at x_fs_85_rbcw"):
-        crossings.read_values(path, rows, NAMES)
+        crossings.read_figures(path, rows, NAMES)
 
 
 def test_a_garbled_figure_fails(tmp_path):
@@ -82,12 +82,12 @@ def test_a_garbled_figure_fails(tmp_path):
     path = values_file(tmp_path / "values.csv", NAMES, rows)
     path.write_text(path.read_text().replace("ugb,x_tt_27_rwcw,1.0", "ugb,x_tt_27_rwcw,fast"))
     with pytest.raises(crossings.CrossingError, match="ugb at x_tt_27_rwcw"):
-        crossings.read_values(path, rows, NAMES)
+        crossings.read_figures(path, rows, NAMES)
 
 
 def test_missing_values_fail(tmp_path):
     with pytest.raises(crossings.CrossingError, match="cannot read"):
-        crossings.read_values(tmp_path / "absent.csv", {"ugb": {}}, NAMES)
+        crossings.read_figures(tmp_path / "absent.csv", {"ugb": {}}, NAMES)
 
 
 def test_rows_of_a_cell_without_limits_fail():

@@ -71,14 +71,14 @@ def test_garbled_number_fails(tmp_path):
     gains = {corner: 57.0 for corner in CORNERS}
     gains["ff_hot"] = "57.0dB"
     path = write_values(tmp_path / "values.csv", gains)
-    with pytest.raises(gaincheck.CheckError, match="dc_gain at ff_hot is not a number"):
+    with pytest.raises(gaincheck.CheckError, match="dc_gain at ff_hot: cannot parse"):
         gaincheck.simulated_gains(path, CORNERS)
 
 
 def test_corner_given_twice_fails(tmp_path):
     path = write_values(tmp_path / "values.csv", {corner: 57.0 for corner in CORNERS},
                         extra=[["dc_gain", "tt", 57.5, "dB", "schematic"]])
-    with pytest.raises(gaincheck.CheckError, match="dc_gain at tt is given twice"):
+    with pytest.raises(gaincheck.CheckError, match="holds dc_gain at tt twice"):
         gaincheck.simulated_gains(path, CORNERS)
 
 

@@ -145,8 +145,9 @@ def test_values_without_a_row_fail(tmp_path):
 
 def test_garbled_values_fail(tmp_path):
     path = tmp_path / "values.csv"
-    path.write_text("row,where,value\ns11,tt,minus nine\ntransimpedance,tt,50\n")
-    with pytest.raises(tia_slice.SliceError, match="no single s11 at tt"):
+    path.write_text("row,where,value,unit,netlist\ns11,tt,minus nine,dB,schematic\n"
+                    "transimpedance,tt,50,dBohm,schematic\n")
+    with pytest.raises(tia_slice.SliceError, match="s11 at tt: cannot parse 'minus nine'"):
         tia_slice.check(SIZING, path)
 
 

@@ -69,7 +69,7 @@ def test_missing_values_file_fails(tmp_path):
 
 
 def test_garbled_values_file_fails():
-    with pytest.raises(behaviour.BehaviourError, match="no dc_gain, ugb, .* at tt"):
+    with pytest.raises(behaviour.BehaviourError, match="cannot read the measured figures: .* has columns"):
         behaviour.read_figures(CASES / "va_values_garbled.csv")
 
 
@@ -89,8 +89,8 @@ def test_missing_corner_fails(tmp_path):
 
 
 @pytest.mark.parametrize("column, value, message", [
-    (2, "6.65nV", "noise_1mhz at tt is not a number"),
-    (2, "nan", "noise_1mhz at tt is nan"),
+    (2, "6.65nV", "noise_1mhz at tt: cannot parse '6.65nV'"),
+    (2, "nan", "noise_1mhz at tt: 'nan' is not a finite number"),
     (3, "uV/rtHz", "is in 'uV/rtHz', expected nV/rtHz"),
     (4, "schematic", "not the extracted one"),
 ])
@@ -106,7 +106,7 @@ def test_garbled_figure_fails(tmp_path, column, value, message):
 
 def test_figure_given_twice_fails(tmp_path):
     records = case_records() + [["ugb", "tt", "60", "MHz", "layout"]]
-    with pytest.raises(behaviour.BehaviourError, match="ugb at tt is given twice"):
+    with pytest.raises(behaviour.BehaviourError, match="holds ugb at tt twice"):
         behaviour.read_figures(write_values(tmp_path / "values.csv", records))
 
 
@@ -347,7 +347,7 @@ def test_write_without_values_fails(tmp_path):
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
     assert "va write failed:" in result.stderr
-    assert "values.csv: cannot read the measured figures" in result.stderr
+    assert "cannot read the measured figures: missing values file" in result.stderr
     assert not (tmp_path / "miller_ota.va").exists()
 
 

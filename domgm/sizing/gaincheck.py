@@ -2,13 +2,13 @@
 # gaincheck.py  predicted DC gain against a simulation
 # ----------------------------------------------------------------------------
 import argparse
-import csv
 import json
 import math
 import sys
 from pathlib import Path
 
 from domgm import spec as receiver
+from domgm.report import ReportError, read_values
 from domgm.sizing import limits as limits_file
 from domgm.sizing import miller
 from domgm.sizing.run import FingerCapacitances
@@ -42,25 +42,11 @@ def design_of(sizing_path):
 def simulated_gains(values_path, corners, row="dc_gain"):
     """DC gain of each corner from a spec/values.csv of signoff."""
     try:
-        with open(values_path, newline="") as stream:
-            records = list(csv.DictReader(stream))
-    except OSError as error:
-        raise CheckError(f"{values_path}: cannot read the simulated figures ({error.strerror})") from None
-    gains = {}
-    for record in records:
-        if record.get("row") != row:
-            continue
-        where = record.get("where")
-        try:
-            value = float(record["value"])
-        except (KeyError, TypeError, ValueError):
-            raise CheckError(f"{values_path}: {row} at {where} is not a number "
-                             f"({record.get('value')!r})") from None
-        if not math.isfinite(value):
-            raise CheckError(f"{values_path}: {row} at {where} is {value}")
-        if where in gains:
-            raise CheckError(f"{values_path}: {row} at {where} is given twice")
-        gains[where] = value
+        table = read_values(values_path)
+    except ReportError as error:
+        raise CheckError(f"cannot read the simulated figures: {error}") from None
+    found = table[table["row"] == row]
+    gains = dict(zip(found["where"], found["value"]))
     missing = [corner for corner in corners if corner not in gains]
     if missing:
         raise CheckError(f"{values_path}: no {row} at {', '.join(missing)}")

@@ -6,12 +6,12 @@ import cmath
 import json
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 from scipy.optimize import brentq
 
 from domgm import files, mixer, passives
+from domgm import switch as switch_table
 from domgm import spec as receiver
 from domgm.report import ReportError, read_values
 
@@ -57,22 +57,11 @@ def read_json(path, what):
 def read_corners(path=LIMITS):
     """Corners of the slice's locked limits, with their passive sections."""
     try:
-        limits = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise SliceError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SliceError(f"{path}: {error}") from None
-    corners = {}
-    for corner in limits.get("corner", []):
-        try:
-            corners[corner["name"]] = {
-                "process":     corner["process"],
-                "temperature": int(corner["temp"]),
-                "res":         {"wcs": "wcs", "bcs": "bcs"}.get(corner.get("res"), "typ"),
-                "cap":         {"wcs": "wcs", "bcs": "bcs"}.get(corner.get("cap"), "typ"),
-            }
-        except (KeyError, TypeError, ValueError):
-            raise SliceError(f"{path}: unreadable corner {corner!r}") from None
+        found = switch_table.read_corners(path)
+    except switch_table.SwitchError as error:
+        raise SliceError(str(error)) from None
+    corners = {corner.name: {"process": corner.process, "temperature": int(corner.temperature),
+                             "res": corner.res, "cap": corner.cap} for corner in found}
     if "tt" not in corners:
         raise SliceError(f"{path} names no tt corner")
     return corners

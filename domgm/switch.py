@@ -39,6 +39,8 @@ class Corner:
     process:     str
     temperature: float
     vdd:         float
+    res:         str = "typ"
+    cap:         str = "typ"
 
     @property
     def section(self):
@@ -69,7 +71,8 @@ def read_corners(limits=DEFAULT_LIMITS):
         for key in ("temp", "vdd"):
             if not receiver.is_number(entry.get(key)) or not math.isfinite(entry[key]):
                 raise SwitchError(f"{label} has {key} {entry.get(key)!r}, not a number")
-        corners.append(Corner(name, entry["process"], entry["temp"], float(entry["vdd"])))
+        passives = {key: entry[key] if entry.get(key) in ("wcs", "bcs") else "typ" for key in ("res", "cap")}
+        corners.append(Corner(name, entry["process"], entry["temp"], float(entry["vdd"]), **passives))
 
     names = [corner.name for corner in corners]
     if len(set(names)) != len(names):

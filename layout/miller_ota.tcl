@@ -177,6 +177,14 @@ if {[catch {
     tag VDD metal6 [lindex $vdd_straps end] 1
     tag VSS metal6 $vss_left 1
     tag CC_A metal4 [list [expr {$spine - 0.3}] [expr {$channel - 0.3}] [expr {$spine + 0.3}] [expr {$channel + 0.3}]]
+    pin_directions {
+        INP   input  signal
+        INN   input  signal
+        IBIAS input  signal
+        OUT   output signal
+        VDD   inout  power
+        VSS   inout  ground
+    }
 
     # ---- write -------------------------------------------------------------
     select top cell

@@ -77,3 +77,32 @@ def test_an_obstruction_over_a_pin_is_seen():
     text = text.replace("  OBS\n", f"  OBS\n      LAYER TopMetal2 ;\n        RECT {x1 - 0.01} {y0} {x1 + 3} {y1} ;\n")
     pins, obstructions = lef_rects(text)
     assert any(overlaps(pins["INP"][0], obstruction) for obstruction in obstructions)
+
+
+# ---- LEF pin directions ----------------------------------------------------
+DIRECTIONS = {"INP": ("INPUT", "SIGNAL"), "INN": ("INPUT", "SIGNAL"), "IBIAS": ("INPUT", "SIGNAL"),
+              "OUT": ("OUTPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+
+
+def pin_directions(text):
+    """{pin: (DIRECTION, USE)} of a LEF macro; a pin lacking either reads None there."""
+    result, pin = {}, None
+    for line in text.splitlines():
+        words = line.replace(";", " ").split()
+        if len(words) >= 2 and words[0] == "PIN":
+            pin = words[1]
+            result[pin] = [None, None]
+        elif len(words) >= 2 and words[0] == "END" and words[1] == pin:
+            pin = None
+        elif pin and len(words) >= 2 and words[0] in ("DIRECTION", "USE"):
+            result[pin][0 if words[0] == "DIRECTION" else 1] = words[1]
+    return {name: tuple(value) for name, value in result.items()}
+
+
+def test_every_pin_carries_its_direction():
+    assert pin_directions(LEF.read_text()) == DIRECTIONS
+
+
+def test_a_pin_without_direction_is_seen():
+    text = LEF.read_text().replace("    DIRECTION OUTPUT ;\n", "", 1)
+    assert pin_directions(text)["OUT"] == (None, "SIGNAL")

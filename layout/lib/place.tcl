@@ -81,6 +81,14 @@ proc tag {text layer area {port 0}} {
     }
 }
 
+# Direction and use of every port, for the LEF: a list of name class use.
+proc pin_directions {pins} {
+    foreach {name class use} $pins {
+        port $name class $class
+        port $name use $use
+    }
+}
+
 # A closed tap ring on the centre line (x0 y0 x1 y1).
 proc ring {diff contact x0 y0 x1 y1} {
     foreach {layer half} [list $diff 0.25 m1 0.18] {

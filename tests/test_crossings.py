@@ -97,7 +97,9 @@ def test_rows_of_a_cell_without_limits_fail():
 
 def test_rows_carry_their_kind():
     rows = crossings.measured_rows("folded_ota")
-    assert rows and all(row["stretch"] for row in rows.values())
+    assert {name for name, row in rows.items() if not row["stretch"]} == {
+        "ugb", "phase_margin", "noise_1mhz", "supply_current"}
+    assert {"dc_gain", "slew_rate", "dc_error"} <= {name for name, row in rows.items() if row["stretch"]}
     rows = crossings.measured_rows("miller_ota")
     assert {name for name, row in rows.items() if not row["stretch"]} == {
         "dc_gain", "ugb", "phase_margin", "noise_1mhz", "supply_current"}

@@ -12,9 +12,21 @@ CELLS      := $(CELL) $(RIVAL)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout views signoff test pytest pending clean spec
+.PHONY: all install install-test netlist layout views signoff test pytest pending clean spec
 
-all: signoff
+all: install signoff
+
+# ---- Python packages -------------------------------------------------------
+# The project and its dependencies are installed through pip only when one
+# is missing, so a machine that has them runs offline.
+install:
+	@$(PYTHON) -c 'import importlib.metadata, numpy, scipy, pandas, yaml, jinja2, matplotlib; importlib.metadata.version("domgm")' \
+	  2>/dev/null \
+	  || $(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+
+install-test: install
+	@$(PYTHON) -c 'import pytest' 2>/dev/null \
+	  || $(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
 # ---- receiver spec ---------------------------------------------------------
 spec:
@@ -147,18 +159,19 @@ signoff: tables size netlist layout views gaincheck
 	exit $$status
 
 # ---- tests -----------------------------------------------------------------
-# A failing pytest still lets the sign-off run, so one CI run reports both.
-test:
+# The tests use the tables, the fresh sizings and the GDS, not the sign-off
+# runs, so `make test` stands alone or after `make`. A failing pytest still
+# lets the layout check run, so one run reports both.
+test: install-test
 	@status=0; \
 	$(MAKE) --no-print-directory tables || status=1; \
 	$(MAKE) --no-print-directory size || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory layoutcheck || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-pytest:
+pytest: install-test
 	$(PYTHON) -m pytest -q
 
 pending:

@@ -62,7 +62,8 @@ The table below lists the findings of the first review.
      - VCM 0.4 V; switches sized from a switch table at VGS = 1.2 V - VCM and
        VSB = VCM per corner.
      - One switch's r_on against .op within 5 %; the slice bench at tt.
-     - no (slice not built)
+     - yes (tests/test_switch.py: 4.97082 ohm by .op against 4.9708 ohm from
+       the table; the slice bench at tt in CI)
    * - O5
      - low
      - A shield rule that asks VSS above and below every Cc segment cannot
@@ -71,7 +72,7 @@ The table below lists the findings of the first review.
        under the bottom plate.
      - check_layout.py on the GDS, one case passing, one with a shield piece
        removed failing.
-     - no (checker not written)
+     - yes (layout/check_layout.py in CI; tests/test_check_layout.py)
    * - L1
      - high
      - C_BB,max computed at 1 MHz for a 4 MHz channel makes the derived GBW
@@ -205,7 +206,7 @@ simulated for them by the reviewers.
        0 and 180 degree TIA outputs, in the bench, the prediction and the
        datasheet alike; the limit stays 50 dBohm.
      - The slice bench's zt_dbohm.
-     - no (item tia_slice:spec:transimpedance in signoff/pending)
+     - yes (the slice bench reads OUT0 - OUT180; tests/test_slicefft.py)
 
 4 Review of the first signed-off block
 ======================================
@@ -270,7 +271,7 @@ netlist), unless a row names another run.
      - tests/test_bench_circuit.py: 64.32 V/us at tt on the schematic
        against I_tail/Cc of 54.86 V/us. tests/test_benches.py: a slew-limited
        model with unequal edges in both orders, and at 29 and 31 V/us.
-     - yes
+     - superseded by E3, which found the peak slope reading the input edge
    * - C5
      - medium
      - One narrow Metal4 strap feeds the top row, so the wiring resistance
@@ -280,8 +281,9 @@ netlist), unless a row names another run.
        dummies, pin access in the LEF.
      - Extracted supply current within 1 % of the schematic's at every
        corner.
-     - no (layout not yet reworked; the tool's sizing reads 2.0 to 2.7 %
-       above the schematic)
+     - yes (the goal on the extracted supply current in the sign-off
+       configuration, within 0.2 uA of the schematic at every corner;
+       tests/test_layout.py holds every pin open in the LEF)
    * - C6
      - medium
      - The tables' capacitances are those of a two-finger device, while PSP's

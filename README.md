@@ -24,7 +24,24 @@ miller_ota on each path, simulated at schematic level in transient for its S11
 and transimpedance against the stretch rows of signoff/tia_slice.limits.toml
 and against domgm's own prediction (doc/tia_slice.md).
 
-## 1 Commands
+## 1 Set-up
+
+A fresh machine with the tools of section 3 needs two commands, run from the
+repository root:
+
+```
+make        # main job on the default spec specs/halow_zif4.yaml
+make test   # the tests
+```
+
+`make` installs the project and its Python packages through pip when one of
+them is missing, builds the gm/ID tables, sizes the three cells, draws the
+layout and signs the cells off. `make test` installs pytest when it is
+missing and runs the tests. .ci/run checks the machine's tools and calls
+exactly these two commands. Only a run of `signoff` whose last line is
+SIGNOFF PASS is signed off.
+
+## 2 Commands
 
 The commands below are run from the repository root. The `domgm` command is
 installed with `python3 -m pip install -e .`, and `python3 -m domgm` runs the
@@ -32,8 +49,8 @@ same from the work tree.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the tables, sizes both op-amps and the mixer and TIA slice, netlists their schematics, draws the layout of miller_ota, runs the DC-gain prediction check, runs `signoff run` on signoff/miller_ota.toml, signoff/folded_ota.toml and signoff/tia_slice.toml, then `make slicecheck`, `make docscheck` and `make vacheck` on those runs |
-| `make test` | builds the tables, sizes, runs the pytest suite and the layout check, then the same build and sign-off, and prints signoff/pending |
+| `make` | installs the Python packages when one is missing, builds the tables, sizes both op-amps and the mixer and TIA slice, netlists their schematics, draws the layout of miller_ota, runs the DC-gain prediction check, runs `signoff run` on signoff/miller_ota.toml, signoff/folded_ota.toml and signoff/tia_slice.toml, then `make slicecheck`, `make docscheck` and `make vacheck` on those runs |
+| `make test` | builds the tables and sizes (both reused when up to date), runs the pytest suite and the layout check, and prints signoff/pending |
 | `domgm spec specs/halow_zif4.yaml` | checks a receiver spec, prints its baseband numbers and the derived op-amp specification, and writes build/spec/halow_zif4.json; the binding rows come from signoff/miller_ota.limits.toml of the work tree, or from the file given with `--limits` |
 | `domgm tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of cornerMOSlv, or reuses them from `${XDG_CACHE_HOME:-~/.cache}/domgm` |
 | `domgm size specs/halow_zif4.yaml [--cell folded_ota]` | sizes miller_ota (or folded_ota) from the tables over every corner and writes build/size/CELL/sizing.json with its schematic and symbol; exits non-zero, after writing them, when the chosen design breaks a rule |
@@ -60,10 +77,10 @@ measures, and caches beside the tables, the rppd and cap_cmim values at every
 corner (`python3 -m domgm.passives`), the capacitance change with finger count
 and the Pelgrom coefficients of both devices.
 
-## 2 Tools
+## 3 Tools
 
 The project needs the tools below on the PATH. They come with the machine
-image; .ci/run installs the Python packages.
+image; `make` installs the Python packages.
 
 | Tool | Use |
 |---|---|
@@ -78,7 +95,7 @@ image; .ci/run installs the Python packages.
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, which CI prints at the end of every run.
 
-## 3 Layout of the repository
+## 4 Layout of the repository
 
 | Folder | Contents |
 |---|---|

@@ -161,12 +161,13 @@ signoff: tables size netlist layout views gaincheck
 # ---- tests -----------------------------------------------------------------
 # The tests use the tables, the fresh sizings and the GDS, not the sign-off
 # runs, so `make test` stands alone or after `make`. A failing pytest still
-# lets the layout check run, so one run reports both.
+# lets the planted bugs and the layout check run, so one run reports all.
 test: install-test
 	@status=0; \
 	$(MAKE) --no-print-directory tables || status=1; \
 	$(MAKE) --no-print-directory size || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory mutants || status=1; \
 	$(MAKE) --no-print-directory layoutcheck || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

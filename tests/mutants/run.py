@@ -159,6 +159,8 @@ def run(root, folder, names, python, verbose):
             if refused:
                 verdict, seconds, tail = "NOT APPLIED", 0.0, refused
             else:
+                # Only a failed test is a kill. A mutant that stops pytest
+                # before its tests run shows nothing about them.
                 status, tail, seconds = pytest(python, copy, mutant.tests)
                 verdict = {0: "SURVIVED", 1: "killed"}.get(status, f"ERROR {status}")
             total += seconds

@@ -33,7 +33,8 @@ same from the work tree.
 | Command | What it does |
 |---|---|
 | `make` | builds the tables, sizes both op-amps and the mixer and TIA slice, netlists their schematics, draws the layout of miller_ota, runs the DC-gain prediction check, runs `signoff run` on signoff/miller_ota.toml, signoff/folded_ota.toml and signoff/tia_slice.toml, then `make slicecheck`, `make docscheck` and `make vacheck` on those runs |
-| `make test` | builds the tables, sizes, runs the pytest suite and the layout check, then the same build and sign-off, and prints signoff/pending |
+| `make test` | builds the tables, sizes, runs the pytest suite, `make mutants` and the layout check, then the same build and sign-off, and prints signoff/pending |
+| `make mutants` | applies each planted bug of tests/mutants to a copy of the project and runs the tests its patch names, which must fail there; fails when one passes, when a patch does not apply, or when those tests fail on the product itself; about 25 cpu-seconds |
 | `domgm spec specs/halow_zif4.yaml` | checks a receiver spec, prints its baseband numbers and the derived op-amp specification, and writes build/spec/halow_zif4.json; the binding rows come from signoff/miller_ota.limits.toml of the work tree, or from the file given with `--limits` |
 | `domgm tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of cornerMOSlv, or reuses them from `${XDG_CACHE_HOME:-~/.cache}/domgm` |
 | `domgm size specs/halow_zif4.yaml [--cell folded_ota]` | sizes miller_ota (or folded_ota) from the tables over every corner and writes build/size/CELL/sizing.json with its schematic and symbol; exits non-zero, after writing them, when the chosen design breaks a rule |
@@ -92,4 +93,4 @@ listed in signoff/pending, which CI prints at the end of every run.
 | mk/ | make fragments of the documents and the behavioural model |
 | specs/ | receiver specs (YAML) |
 | lef/ | committed LEF of miller_ota |
-| tests/ | pytest; cases/ own inputs, fixtures/ files from elsewhere, faults/ planted bugs |
+| tests/ | pytest; cases/ own inputs, fixtures/ files from elsewhere, faults/ planted bugs of signoff, mutants/ planted bugs of the code with the tests that must catch them |

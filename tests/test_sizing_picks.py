@@ -37,8 +37,8 @@ def narrowed(context, names):
 
 @pytest.fixture(scope="module")
 def points(full):
-    return {name: miller.operating_point(DESIGN, corner) for name, corner in
-            ((corner.name, corner) for corner in full.corners) if name in CORNERS}
+    return {corner.name: miller.operating_point(DESIGN, corner) for corner in full.corners
+            if corner.name in CORNERS}
 
 
 # ---- supply current --------------------------------------------------------

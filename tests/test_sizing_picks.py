@@ -14,8 +14,8 @@ SPEC   = ROOT / "specs" / "halow_zif4.yaml"
 MILLER = ROOT / "signoff" / "miller_ota.limits.toml"
 FOLDED = ROOT / "signoff" / "folded_ota.limits.toml"
 
-# tt and ss_hot differ in process and temperature, so each pick and each
-# pairing of passives shows
+# tt and ss_hot differ in process and temperature, so every pick and every
+# pairing of passives can tell them apart.
 CORNERS = ("tt", "ss_hot")
 ORDERS  = [CORNERS, CORNERS[::-1]]
 

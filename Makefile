@@ -48,8 +48,8 @@ tables:
 SPEC      := specs/halow_zif4.yaml
 BENCHES   := ac noise op offset psrr cmrr slew tia
 TEMPLATES := $(wildcard templates/*.sch.j2 templates/*.sym.j2 templates/benches/*.j2)
-SIZER     := $(SPEC) $(wildcard domgm/sizing/*.py) domgm/passives.py domgm/mismatch.py \
-             domgm/gmid/fingers.py domgm/gmid/lookup.py
+SIZER     := $(SPEC) $(wildcard domgm/sizing/*.py) domgm/spec.py domgm/tia.py domgm/mixer.py \
+             domgm/passives.py domgm/mismatch.py domgm/gmid/fingers.py domgm/gmid/lookup.py
 
 define cell_rules
 $(1)_FILES := $(1).sch $(1).sym $(BENCHES:%=benches/%.sp)
@@ -79,7 +79,7 @@ build/switch/switch.json: $(SPEC) domgm/switch.py domgm/gmid/lookup.py
 	$(PYTHON) -m domgm.switch $(SPEC) --out build/switch
 
 build/size/$(SLICE)/sizing.json: build/switch/switch.json design/$(CELL)/sizing.json domgm/slice.py \
-                                 domgm/mixer.py domgm/passives.py signoff/$(SLICE).limits.toml
+                                 domgm/spec.py domgm/mixer.py domgm/passives.py signoff/$(SLICE).limits.toml
 	$(PYTHON) -m domgm.slice size $(SPEC) --switch build/switch/switch.json \
 	  --opamp design/$(CELL)/sizing.json --out $@
 

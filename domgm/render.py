@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import json
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -214,6 +215,37 @@ def check_sizing(sizing):
     if sorted(names) != sorted(cell.slots):
         raise SizingError(f"sizing: instances {' '.join(names)} differ from the drawing's "
                           f"{' '.join(cell.slots)}")
+
+
+# ---- tia network -----------------------------------------------------------
+# key of the sizing's tia_network: (bench parameter, unit suffix, scale)
+TIA_NETWORK = {
+    "r_src_ohm":    ("rsrc",    "",    1),
+    "c_bb_pf":      ("cbb",     "p",   1),
+    "r_series_ohm": ("rseries", "",    1),
+    "r_f_ohm":      ("rf",      "",    1),
+    "c_f_pf":       ("cf",      "p",   1),
+    "r_load_ohm":   ("rload",   "",    1),
+    "c_load_pf":    ("cload",   "p",   1),
+    "edge_hz":      ("edge",    "meg", 1e-6),
+}
+
+
+def tia_values(sizing):
+    """Bench values of the sizing's tia_network, as SPICE numbers."""
+    network = sizing.get("tia_network")
+    if not isinstance(network, dict):
+        raise SizingError(f"sizing: 'tia_network' must be an object, not {network!r}")
+    unknown = sorted(set(network) - set(TIA_NETWORK))
+    if unknown:
+        raise SizingError(f"tia_network: unknown key {', '.join(repr(key) for key in unknown)}")
+    values = {}
+    for key, (name, suffix, scale) in TIA_NETWORK.items():
+        value = require(network, key, float, "tia_network")
+        if not math.isfinite(value):
+            raise SizingError(f"tia_network: '{key}' must be finite, not {value!r}")
+        values[name] = f"{value * scale:.10g}{suffix}"
+    return values
 
 
 def microns(value):
@@ -614,8 +646,9 @@ def texts(sizing, benches=True):
         f"{cell}.sym": fill(env, "symbol.sym.j2", {**context, "pins": symbol_pins(sizing)}),
     }
     if benches:
+        bench_context = {**context, "tia": tia_values(sizing)}
         for bench in BENCHES:
-            files[f"benches/{bench}.sp"] = fill(env, f"benches/{bench}.sp.j2", context)
+            files[f"benches/{bench}.sp"] = fill(env, f"benches/{bench}.sp.j2", bench_context)
     return files
 
 

@@ -211,7 +211,7 @@ def size(spec_path, switch_path, opamp_path, limits=LIMITS, values=None):
     settle = math.ceil(SETTLE_TAUS * tau / WINDOW_S * 4) * WINDOW_S / 4
     return {
         "cell": CELL,
-        "source": f"{GENERATOR} {spec_path}",
+        "source": f"{GENERATOR} {loaded.path}",
         "ports": ports(),
         "paths": paths,
         "phases": list(PHASES),

@@ -12,7 +12,8 @@ from domgm import mixer, tia
 
 # The limits are found from the work tree that holds this package, so the
 # command runs from any folder.
-DEFAULT_LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "miller_ota.limits.toml"
+ROOT           = Path(__file__).resolve().parents[1]
+DEFAULT_LIMITS = ROOT / "signoff" / "miller_ota.limits.toml"
 ROWS = ("dc_gain", "ugb", "tia_error_dc", "tia_error_edge")
 
 
@@ -407,6 +408,19 @@ def derive(values, baseband, rows):
 
 
 # ---- loader ----------------------------------------------------------------
+def source_name(path):
+    """Name of a spec in generated files, the same however its path was typed.
+
+    A file inside the work tree is named from the tree's root, so a copy of
+    the project elsewhere records the same name.
+    """
+    resolved = Path(path).resolve()
+    try:
+        return resolved.relative_to(ROOT).as_posix()
+    except ValueError:
+        return resolved.as_posix()
+
+
 def fail(path, problems):
     if len(problems) == 1:
         raise SpecError(f"{path}: {problems[0]}")
@@ -435,7 +449,7 @@ def load(path, limits=DEFAULT_LIMITS):
 
     return Spec(
         name=Path(path).stem,
-        path=str(path),
+        path=source_name(path),
         values=values,
         defaulted=defaulted,
         baseband=baseband,

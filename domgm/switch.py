@@ -225,7 +225,7 @@ def run(spec_path, limits=DEFAULT_LIMITS, out=DEFAULT_OUT, cache=None, source=No
     readings = read_table(corners, vcm, cache=cache)
     fingers = fingers_for(typical(readings).r_on_width, target)
     table = frame(readings, fingers)
-    document = record(readings, fingers, target, vcm, source or f"python3 -m domgm.switch {spec_path}")
+    document = record(readings, fingers, target, vcm, source or f"python3 -m domgm.switch {loaded.path}")
     return table, document, write(out, table, document)
 
 
@@ -241,9 +241,9 @@ def main(argv=None):
                         help="table cache folder (default: ${XDG_CACHE_HOME:-~/.cache}/domgm)")
     arguments = parser.parse_args(argv)
 
-    source = f"python3 -m domgm.switch {arguments.spec}"
+    source = f"python3 -m domgm.switch {receiver.source_name(arguments.spec)}"
     if arguments.limits:
-        source += f" --limits {arguments.limits}"
+        source += f" --limits {receiver.source_name(arguments.limits)}"
     try:
         table, document, paths = run(arguments.spec, arguments.limits or DEFAULT_LIMITS,
                                      Path(arguments.out), arguments.cache, source)

@@ -2,6 +2,7 @@
 # test_benches.py  bench measurements on behavioural op-amp models
 # ----------------------------------------------------------------------------
 import cmath
+import json
 import math
 import os
 import re
@@ -304,12 +305,16 @@ def test_slew_takes_slower_edge(tmp_path, rise, fall):
 
 
 # ---- tia -------------------------------------------------------------------
+TIA_NETWORK = json.loads((BENCHES.parent / "sizing.json").read_text())["tia_network"]
+
+
 def tia_error_db(a0, gbw, frequency):
-    """|20 log10 |T/(1 + T)|| of the default TIA network around A(s)."""
+    """|20 log10 |T/(1 + T)|| of the committed TIA network around A(s)."""
+    network = TIA_NETWORK
     omega = 2 * math.pi * frequency
-    baseband = 1 / (1 / 271 + 1j * omega * 796e-12)
-    z_in = 219 + baseband
-    z_f = 1 / (1 / 1e3 + 1j * omega * 80e-12)
+    baseband = 1 / (1 / network["r_src_ohm"] + 1j * omega * network["c_bb_pf"] * 1e-12)
+    z_in = network["r_series_ohm"] + baseband
+    z_f = 1 / (1 / network["r_f_ohm"] + 1j * omega * network["c_f_pf"] * 1e-12)
     loop = gain(a0, gbw, frequency) * z_in / (z_in + z_f)
     return abs(20 * math.log10(abs(loop / (1 + loop))))
 

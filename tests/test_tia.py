@@ -107,7 +107,7 @@ def test_default_requirement():
 
 
 def test_default_matches_signoff_bench_network():
-    # the tia bench carries the default network rounded to three digits
+    # the committed tia bench carries the default network to seven digits
     text = (ROOT / "design" / "miller_ota" / "benches" / "tia.sp").read_text()
     bench = {name: value for name, value in re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", text, re.MULTILINE)}
     scale = {"p": 1e-12, "k": 1e3}
@@ -116,11 +116,14 @@ def test_default_matches_signoff_bench_network():
         return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
 
     network = load("halow_zif4").network
-    assert number(bench["rsrc"]) == pytest.approx(network.source_resistance, rel=0.005)
-    assert number(bench["cbb"]) == pytest.approx(network.baseband_capacitance, rel=0.005)
-    assert number(bench["rseries"]) == pytest.approx(network.series_resistance, rel=0.005)
-    assert number(bench["rf"]) == pytest.approx(network.feedback_resistance, rel=0.005)
-    assert number(bench["cf"]) == pytest.approx(network.feedback_capacitance, rel=0.006)
+    assert number(bench["rsrc"]) == pytest.approx(network.source_resistance, rel=1e-6)
+    assert number(bench["cbb"]) == pytest.approx(network.baseband_capacitance, rel=1e-6)
+    assert number(bench["rseries"]) == pytest.approx(network.series_resistance, rel=1e-6)
+    assert number(bench["rf"]) == pytest.approx(network.feedback_resistance, rel=1e-6)
+    assert number(bench["cf"]) == pytest.approx(network.feedback_capacitance, rel=1e-6)
+    assert number(bench["rload"]) == network.load_resistance
+    assert number(bench["cload"]) == pytest.approx(network.load_capacitance, rel=1e-9)
+    assert re.findall(r"^ac lin 1 (\S+) \S+$", text, re.MULTILINE) == ["1k", "2meg"]
 
 
 # ---- bandwidth of every channel --------------------------------------------

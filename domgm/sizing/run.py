@@ -91,12 +91,27 @@ def targets(loaded):
     }
 
 
-def sizing_record(loaded, best, results, spec_path):
+def tia_network(loaded):
+    """The spec's TIA network, from which the tia bench is rendered."""
+    network = loaded.network
+    return {
+        "r_src_ohm":    round(network.source_resistance, 4),
+        "c_bb_pf":      round(network.baseband_capacitance * 1e12, 4),
+        "r_series_ohm": round(network.series_resistance, 4),
+        "r_f_ohm":      round(network.feedback_resistance, 4),
+        "c_f_pf":       round(network.feedback_capacitance * 1e12, 4),
+        "r_load_ohm":   round(network.load_resistance, 4),
+        "c_load_pf":    round(network.load_capacitance * 1e12, 4),
+        "edge_hz":      round(loaded.requirement.edge_frequency, 3),
+    }
+
+
+def sizing_record(loaded, best, results):
     design = best.design
     devices = device_records(design)
     return {
         "cell": CELL,
-        "source": f"domgm size {spec_path}",
+        "source": f"domgm size {loaded.path}",
         "finger_width_um": int(miller.FINGER_WIDTH),
         "ports": PORTS,
         "devices": devices,
@@ -105,6 +120,7 @@ def sizing_record(loaded, best, results, spec_path):
         "cc": {"name": "CC", "model": "cap_cmim", "w_um": design.cc_side, "l_um": design.cc_side,
                "top": "CC_B", "bottom": "OUT"},
         "targets": targets(loaded),
+        "tia_network": tia_network(loaded),
         "search": {
             "grid": {name: list(axis) for name, axis in search.GRID},
             "cc_side_um": [search.CC_SIDES[0], search.CC_SIDES[-1]],
@@ -122,15 +138,16 @@ def sizing_record(loaded, best, results, spec_path):
     }
 
 
-def folded_record(loaded, best, results, spec_path):
+def folded_record(loaded, best, results):
     devices = device_records(best.design)
     return {
         "cell": "folded_ota",
-        "source": f"domgm size {spec_path} --cell folded_ota",
+        "source": f"domgm size {loaded.path} --cell folded_ota",
         "finger_width_um": int(miller.FINGER_WIDTH),
         "ports": PORTS,
         "devices": devices,
         "targets": targets(loaded),
+        "tia_network": tia_network(loaded),
         "search": {
             "grid": {name: list(axis) for name, axis in folded.GRID},
             "rows": list(folded.TARGETS),
@@ -164,7 +181,7 @@ def size(spec_path, limits_path, out_dir, jobs=None, cell=CELL):
     best.broken = broken
     folder = Path(out_dir) / cell
     path = folder / "sizing.json"
-    record = (sizing_record if cell == CELL else folded_record)(loaded, best, results, spec_path)
+    record = (sizing_record if cell == CELL else folded_record)(loaded, best, results)
     write_json(record, path)
     schematic.write_views(path, folder)
     return path, broken, time.monotonic() - start

@@ -36,7 +36,7 @@ same from the work tree.
 | `make test` | builds the tables, sizes, runs the pytest suite and the layout check, then the same build and sign-off, and prints signoff/pending |
 | `domgm spec specs/halow_zif4.yaml` | checks a receiver spec, prints its baseband numbers and the derived op-amp specification, and writes build/spec/halow_zif4.json; the binding rows come from signoff/miller_ota.limits.toml of the work tree, or from the file given with `--limits` |
 | `domgm tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of cornerMOSlv, or reuses them from `${XDG_CACHE_HOME:-~/.cache}/domgm` |
-| `domgm size specs/halow_zif4.yaml [--cell folded_ota]` | sizes miller_ota (or folded_ota) from the tables over every corner and writes build/size/CELL/sizing.json with its schematic and symbol; exits non-zero, after writing them, when the chosen design breaks a rule |
+| `domgm size specs/halow_zif4.yaml [--cell folded_ota]` | sizes miller_ota (or folded_ota) from the tables over every corner and writes build/size/CELL/sizing.json with its schematic and symbol; the sizing also carries the spec's TIA network (R_src, C_BB, R_series, R_F, C_F, the next stage and the channel edge), from which the tia bench is rendered, and names the spec by its path from the work tree however it was typed; exits non-zero, after writing them, when the chosen design breaks a rule |
 | `domgm report CELL` | writes doc/results_CELL.md from the last sign-off run in build/signoff/CELL: each row at each corner with its limit and its predicted, schematic and extracted figures, the margin and the prediction error |
 | `domgm datasheet CELL` | writes doc/datasheet_CELL.md and its PNG plots from the same run: circuit, ports, conditions, figures over corners and Monte Carlo, loop gain, noise density, step response and the offset histogram |
 | `make docs` | runs the schematic benches of miller_ota (`make schematicsim`), then the report and datasheet of both cells into doc/ |

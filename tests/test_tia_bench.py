@@ -18,7 +18,7 @@ DEFAULT = ROOT / "specs" / "halow_zif4.yaml"
 OTHER   = CASES / "spec_tia_network.yaml"
 FOLDED  = CASES / "sizing_folded.json"
 NETWORK = ("rsrc", "cbb", "rseries", "rf", "cf", "edge")
-SCALE   = {"p": 1e-12, "meg": 1e6}
+SCALE   = {"p": 1e-12, "k": 1e3, "meg": 1e6}
 
 
 # ---- helpers ---------------------------------------------------------------
@@ -36,7 +36,7 @@ def size(spec_path, out, cell="miller_ota"):
 
 
 def number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)(p|meg)?", text)
+    match = re.fullmatch(r"([-+0-9.eE]+)(p|k|meg)?", text)
     assert match, text
     return float(match.group(1)) * SCALE.get(match.group(2), 1)
 

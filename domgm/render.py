@@ -218,16 +218,17 @@ def check_sizing(sizing):
 
 
 # ---- tia network -----------------------------------------------------------
-# key of the sizing's tia_network: (bench parameter, unit suffix, scale)
+# key of the sizing's tia_network: (bench parameter, unit suffix, scale, zero allowed)
+# The spec may set C_BB or C_F to 0, which ngspice takes as an open.
 TIA_NETWORK = {
-    "r_src_ohm":    ("rsrc",    "",    1),
-    "c_bb_pf":      ("cbb",     "p",   1),
-    "r_series_ohm": ("rseries", "",    1),
-    "r_f_ohm":      ("rf",      "",    1),
-    "c_f_pf":       ("cf",      "p",   1),
-    "r_load_ohm":   ("rload",   "",    1),
-    "c_load_pf":    ("cload",   "p",   1),
-    "edge_hz":      ("edge",    "meg", 1e-6),
+    "r_src_ohm":    ("rsrc",    "",    1,    False),
+    "c_bb_pf":      ("cbb",     "p",   1,    True),
+    "r_series_ohm": ("rseries", "",    1,    False),
+    "r_f_ohm":      ("rf",      "",    1,    False),
+    "c_f_pf":       ("cf",      "p",   1,    True),
+    "r_load_ohm":   ("rload",   "",    1,    False),
+    "c_load_pf":    ("cload",   "p",   1,    True),
+    "edge_hz":      ("edge",    "meg", 1e-6, False),
 }
 
 
@@ -240,10 +241,14 @@ def tia_values(sizing):
     if unknown:
         raise SizingError(f"tia_network: unknown key {', '.join(repr(key) for key in unknown)}")
     values = {}
-    for key, (name, suffix, scale) in TIA_NETWORK.items():
-        value = require(network, key, float, "tia_network")
-        if not math.isfinite(value):
-            raise SizingError(f"tia_network: '{key}' must be finite, not {value!r}")
+    for key, (name, suffix, scale, zero) in TIA_NETWORK.items():
+        if key not in network:
+            raise SizingError(f"tia_network: key '{key}' is missing")
+        value = network[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value < 0 or (value == 0 and not zero):
+            least = "of 0 or more" if zero else "above 0"
+            raise SizingError(f"tia_network: '{key}' must be a finite number {least}, not {value!r}")
         values[name] = f"{value * scale:.10g}{suffix}"
     return values
 

@@ -110,12 +110,15 @@ def put(key, value):
 @pytest.mark.parametrize("change, message", [
     (drop("r_src_ohm"), "'r_src_ohm' is missing"),
     (drop("edge_hz"), "'edge_hz' is missing"),
-    (put("c_bb_pf", "795.8p"), "'c_bb_pf' must be a positive number"),
-    (put("r_series_ohm", -218.9), "'r_series_ohm' must be a positive number"),
-    (put("r_f_ohm", 0), "'r_f_ohm' must be a positive number"),
-    (put("c_f_pf", True), "'c_f_pf' must be a positive number"),
-    (put("c_load_pf", None), "'c_load_pf' must be a positive number"),
-    (put("r_load_ohm", math.inf), "'r_load_ohm' must be finite"),
+    (put("c_bb_pf", "795.8p"), "'c_bb_pf' must be a finite number of 0 or more"),
+    (put("r_series_ohm", -218.9), "'r_series_ohm' must be a finite number above 0"),
+    (put("r_f_ohm", 0), "'r_f_ohm' must be a finite number above 0"),
+    (put("edge_hz", 0.0), "'edge_hz' must be a finite number above 0"),
+    (put("c_f_pf", -1e-9), "'c_f_pf' must be a finite number of 0 or more"),
+    (put("c_f_pf", True), "'c_f_pf' must be a finite number of 0 or more"),
+    (put("c_load_pf", None), "'c_load_pf' must be a finite number of 0 or more"),
+    (put("r_load_ohm", math.inf), "'r_load_ohm' must be a finite number above 0"),
+    (put("c_bb_pf", math.nan), "'c_bb_pf' must be a finite number of 0 or more"),
     (put("rf_ohm", 1000.0), "unknown key 'rf_ohm'"),
 ])
 def test_garbled_network_fails(tmp_path, change, message):
@@ -125,6 +128,15 @@ def test_garbled_network_fails(tmp_path, change, message):
     with pytest.raises(render.SizingError, match=message):
         render.render(tmp_path / "sizing.json", tmp_path / "out")
     assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("key", ["c_bb_pf", "c_f_pf"])
+def test_open_capacitor_is_rendered(key):
+    data = json.loads(FOLDED.read_text())
+    data["tia_network"][key] = 0.0
+    text = render.texts(data)["benches/tia.sp"]
+    name = render.TIA_NETWORK[key][0]
+    assert re.search(rf"^\.param {name}\s+= 0p$", text, re.MULTILINE)
 
 
 @pytest.mark.parametrize("network", [None, "absent", [271.4, 795.8], "271.4"])

@@ -91,18 +91,22 @@ def targets(loaded):
     }
 
 
+def significant(value, digits=7):
+    return float(f"{value:.{digits}g}")
+
+
 def tia_network(loaded):
     """The spec's TIA network, from which the tia bench is rendered."""
     network = loaded.network
     return {
-        "r_src_ohm":    round(network.source_resistance, 4),
-        "c_bb_pf":      round(network.baseband_capacitance * 1e12, 4),
-        "r_series_ohm": round(network.series_resistance, 4),
-        "r_f_ohm":      round(network.feedback_resistance, 4),
-        "c_f_pf":       round(network.feedback_capacitance * 1e12, 4),
-        "r_load_ohm":   round(network.load_resistance, 4),
-        "c_load_pf":    round(network.load_capacitance * 1e12, 4),
-        "edge_hz":      round(loaded.requirement.edge_frequency, 3),
+        "r_src_ohm":    significant(network.source_resistance),
+        "c_bb_pf":      significant(network.baseband_capacitance * 1e12),
+        "r_series_ohm": significant(network.series_resistance),
+        "r_f_ohm":      significant(network.feedback_resistance),
+        "c_f_pf":       significant(network.feedback_capacitance * 1e12),
+        "r_load_ohm":   significant(network.load_resistance),
+        "c_load_pf":    significant(network.load_capacitance * 1e12),
+        "edge_hz":      significant(loaded.requirement.edge_frequency),
     }
 
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import json
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -214,6 +215,42 @@ def check_sizing(sizing):
     if sorted(names) != sorted(cell.slots):
         raise SizingError(f"sizing: instances {' '.join(names)} differ from the drawing's "
                           f"{' '.join(cell.slots)}")
+
+
+# ---- tia network -----------------------------------------------------------
+# key of the sizing's tia_network: (bench parameter, unit suffix, scale, zero allowed)
+# The spec may set C_BB or C_F to 0, which ngspice takes as an open.
+TIA_NETWORK = {
+    "r_src_ohm":    ("rsrc",    "",    1,    False),
+    "c_bb_pf":      ("cbb",     "p",   1,    True),
+    "r_series_ohm": ("rseries", "",    1,    False),
+    "r_f_ohm":      ("rf",      "",    1,    False),
+    "c_f_pf":       ("cf",      "p",   1,    True),
+    "r_load_ohm":   ("rload",   "",    1,    False),
+    "c_load_pf":    ("cload",   "p",   1,    True),
+    "edge_hz":      ("edge",    "meg", 1e-6, False),
+}
+
+
+def tia_values(sizing):
+    """Bench values of the sizing's tia_network, as SPICE numbers."""
+    network = sizing.get("tia_network")
+    if not isinstance(network, dict):
+        raise SizingError(f"sizing: 'tia_network' must be an object, not {network!r}")
+    unknown = sorted(set(network) - set(TIA_NETWORK))
+    if unknown:
+        raise SizingError(f"tia_network: unknown key {', '.join(repr(key) for key in unknown)}")
+    values = {}
+    for key, (name, suffix, scale, zero) in TIA_NETWORK.items():
+        if key not in network:
+            raise SizingError(f"tia_network: key '{key}' is missing")
+        value = network[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value < 0 or (value == 0 and not zero):
+            least = "of 0 or more" if zero else "above 0"
+            raise SizingError(f"tia_network: '{key}' must be a finite number {least}, not {value!r}")
+        values[name] = f"{value * scale:.10g}{suffix}"
+    return values
 
 
 def microns(value):
@@ -614,8 +651,9 @@ def texts(sizing, benches=True):
         f"{cell}.sym": fill(env, "symbol.sym.j2", {**context, "pins": symbol_pins(sizing)}),
     }
     if benches:
+        bench_context = {**context, "tia": tia_values(sizing)}
         for bench in BENCHES:
-            files[f"benches/{bench}.sp"] = fill(env, f"benches/{bench}.sp.j2", context)
+            files[f"benches/{bench}.sp"] = fill(env, f"benches/{bench}.sp.j2", bench_context)
     return files
 
 

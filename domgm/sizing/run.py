@@ -91,12 +91,31 @@ def targets(loaded):
     }
 
 
-def sizing_record(loaded, best, results, spec_path):
+def significant(value, digits=7):
+    return float(f"{value:.{digits}g}")
+
+
+def tia_network(loaded):
+    """The spec's TIA network, from which the tia bench is rendered."""
+    network = loaded.network
+    return {
+        "r_src_ohm":    significant(network.source_resistance),
+        "c_bb_pf":      significant(network.baseband_capacitance * 1e12),
+        "r_series_ohm": significant(network.series_resistance),
+        "r_f_ohm":      significant(network.feedback_resistance),
+        "c_f_pf":       significant(network.feedback_capacitance * 1e12),
+        "r_load_ohm":   significant(network.load_resistance),
+        "c_load_pf":    significant(network.load_capacitance * 1e12),
+        "edge_hz":      significant(loaded.requirement.edge_frequency),
+    }
+
+
+def sizing_record(loaded, best, results):
     design = best.design
     devices = device_records(design)
     return {
         "cell": CELL,
-        "source": f"domgm size {spec_path}",
+        "source": f"domgm size {loaded.path}",
         "finger_width_um": int(miller.FINGER_WIDTH),
         "ports": PORTS,
         "devices": devices,
@@ -105,6 +124,7 @@ def sizing_record(loaded, best, results, spec_path):
         "cc": {"name": "CC", "model": "cap_cmim", "w_um": design.cc_side, "l_um": design.cc_side,
                "top": "CC_B", "bottom": "OUT"},
         "targets": targets(loaded),
+        "tia_network": tia_network(loaded),
         "search": {
             "grid": {name: list(axis) for name, axis in search.GRID},
             "cc_side_um": [search.CC_SIDES[0], search.CC_SIDES[-1]],
@@ -122,15 +142,16 @@ def sizing_record(loaded, best, results, spec_path):
     }
 
 
-def folded_record(loaded, best, results, spec_path):
+def folded_record(loaded, best, results):
     devices = device_records(best.design)
     return {
         "cell": "folded_ota",
-        "source": f"domgm size {spec_path} --cell folded_ota",
+        "source": f"domgm size {loaded.path} --cell folded_ota",
         "finger_width_um": int(miller.FINGER_WIDTH),
         "ports": PORTS,
         "devices": devices,
         "targets": targets(loaded),
+        "tia_network": tia_network(loaded),
         "search": {
             "grid": {name: list(axis) for name, axis in folded.GRID},
             "rows": list(folded.TARGETS),
@@ -164,7 +185,7 @@ def size(spec_path, limits_path, out_dir, jobs=None, cell=CELL):
     best.broken = broken
     folder = Path(out_dir) / cell
     path = folder / "sizing.json"
-    record = (sizing_record if cell == CELL else folded_record)(loaded, best, results, spec_path)
+    record = (sizing_record if cell == CELL else folded_record)(loaded, best, results)
     write_json(record, path)
     schematic.write_views(path, folder)
     return path, broken, time.monotonic() - start

@@ -2,7 +2,6 @@
 # behaviour.py  Verilog-A model of miller_ota from sign-off
 # ----------------------------------------------------------------------------
 import argparse
-import decimal
 import math
 import os
 import re
@@ -18,8 +17,9 @@ import numpy as np
 from scipy import optimize
 
 from domgm import files, spice
-from domgm.report import ReportError, read_values
+from domgm.report import ReportError, bias_current, read_values, spice_value
 from domgm.gmid import build
+from domgm.sizing.miller import BIAS_CURRENT
 
 CELL      = "miller_ota"
 CORNER    = "tt"
@@ -69,9 +69,8 @@ NOISE_FREQUENCY = 1e6
 
 ANSI     = re.compile(r"\x1b\[[0-9;]*m")
 FIGURE   = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-SUFFIXES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
-NUMBER   = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$",
-                      re.IGNORECASE)
+PARAM    = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+SETTING  = re.compile(r"(\w+)\s*=\s*(\S+)")
 
 
 class BehaviourError(RuntimeError):
@@ -79,39 +78,46 @@ class BehaviourError(RuntimeError):
 
 
 # ---- measured figures ------------------------------------------------------
-def read_figures(values_path, corner=CORNER, rows=ROWS):
-    """Figures of the extracted netlist at one corner, in SI units, by row name."""
+def read_figures(values_path, corner=CORNER, rows=ROWS, current=None):
+    """Figures of the extracted netlist at one corner and IBIAS, in SI units, by row name."""
     try:
         table = read_values(values_path)
+        table = table[(table["corner"] == corner) & (table["statistic"] == "")
+                      & (table["sample"] == "")]
+        currents = [bias_current(bias) for bias in table["bias"]]
     except ReportError as error:
         raise BehaviourError(f"cannot read the measured figures: {error}") from None
+    current = BIAS_CURRENT if current is None else current
+    table = table[[math.isclose(value, current, rel_tol=1e-9) for value in currents]]
+    place = f"{corner} and {current * 1e6:g} uA"
 
     figures = {}
     for row, (unit, factor) in rows.items():
-        found = table[(table["row"] == row) & (table["where"] == corner)]
+        found = table[table["row"] == row]
         if found.empty:
             continue
+        if len(found) > 1:
+            raise BehaviourError(f"{values_path}: {row} is given {len(found)} times at {place}")
         record = found.iloc[0]
         if record["unit"] != unit:
-            raise BehaviourError(f"{values_path}: {row} at {corner} is in "
+            raise BehaviourError(f"{values_path}: {row} at {place} is in "
                                  f"{record['unit']!r}, expected {unit}")
         if record["netlist"] != "layout":
-            raise BehaviourError(f"{values_path}: {row} at {corner} is from the "
+            raise BehaviourError(f"{values_path}: {row} at {place} is from the "
                                  f"{record['netlist']!r} netlist, not the extracted one")
         figures[row] = record["value"] * factor
 
     missing = [row for row in rows if row not in figures]
     if missing:
-        raise BehaviourError(f"{values_path}: no {', '.join(missing)} at {corner}")
+        raise BehaviourError(f"{values_path}: no {', '.join(missing)} at {place}")
     return figures
 
 
 def spice_number(text, name="value"):
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise BehaviourError(f"{name} {text!r} is not a SPICE number")
-    exponent = SUFFIXES[match.group(2).lower()] if match.group(2) else 0
-    return float(decimal.Decimal(match.group(1)).scaleb(exponent))
+    try:
+        return spice_value(text, name)
+    except ReportError as error:
+        raise BehaviourError(str(error)) from None
 
 
 def printed(log, names, label):
@@ -184,22 +190,45 @@ def split_run(run):
     raise BehaviourError(f"{path}: no .include of the cells")
 
 
+def parameters_of(text):
+    """Value of each .param of a deck; signoff appends its own, and the last one wins."""
+    found = {}
+    for line in PARAM.findall(text):
+        for name, value in SETTING.findall(line):
+            found[name.lower()] = value
+    return found
+
+
+def resolve(text, settings, name):
+    """A number, or a {param} of the deck resolved through its .param lines."""
+    match = re.fullmatch(r"\{\s*(\w+)\s*\}", text)
+    if match:
+        key = match.group(1).lower()
+        if key not in settings:
+            raise BehaviourError(f"{name} is {text}, and the deck has no .param {key}")
+        text = settings[key]
+    return spice_number(text, name)
+
+
 def bench_conditions(run):
+    """Supply, common mode, bias current and load of the ac run at tt."""
     header, _, body = split_run(run)
     text = "\n".join(header + body)
+    settings = parameters_of(text)
     patterns = {
-        "vdd":              r"^\s*\.param\s+vdd\s*=\s*(\S+)",
-        "vcm":              r"^\s*\.param\s+vcm\s*=\s*(\S+)",
         "bias":             r"^\s*Ibias\s+\S+\s+\S+\s+(?:dc\s+)?(\S+)",
         "load_resistance":  r"^\s*Rload\s+\S+\s+\S+\s+(\S+)",
         "load_capacitance": r"^\s*Cload\s+\S+\s+\S+\s+(\S+)",
     }
-    values = {}
+    found = {name: f"{{{name}}}" for name in ("vdd", "vcm")}
     for name, pattern in patterns.items():
         match = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
         if not match:
             raise BehaviourError(f"{bench_run(run, 'ac')}: no {name} in the ac bench")
-        values[name] = spice_number(match.group(1), name)
+        found[name] = match.group(1)
+    values = {}
+    for name in ("vdd", "vcm", *patterns):
+        values[name] = resolve(found[name], settings, name)
         if values[name] <= 0:
             raise BehaviourError(f"{bench_run(run, 'ac')}: {name} is {values[name]:g}")
     return Bench(**values)
@@ -619,8 +648,11 @@ def render(values, figures, bench, command, source, template=TEMPLATE):
 def write(run=RUN, out=MODEL, work=None, command=None):
     """Fit the model to a signoff run and write the Verilog-A file; returns the parameters."""
     run = Path(run)
-    figures = read_figures(run / "spec" / "values.csv")
+    values_path = run / "spec" / "values.csv"
+    if not values_path.is_file():
+        raise BehaviourError(f"cannot read the measured figures: missing values file {values_path}")
     bench = bench_conditions(run)
+    figures = read_figures(values_path, current=bench.bias)
     header, _, _ = split_run(run)
     work = Path(work) if work else ROOT / "build" / "va" / "fit"
     measured = characterise(header, extracted_cell(run), bench, figures["ugb"], work)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from domgm.report import ReportError, read_values
+from domgm.report import ReportError, bias_points, point_text, read_values
 
 ROOT         = Path(__file__).resolve().parents[1]
 MOS          = ("tt", "ss", "ff", "sf", "fs")
@@ -94,8 +94,13 @@ def measured_rows(cell, benches=BENCHES):
     for spec in limits.get("spec", []):
         if str(spec.get("figure", "")).split(".")[0] not in benches:
             continue
+        try:
+            points = bias_points(spec)
+        except ReportError as error:
+            raise CrossingError(f"{path}: {error}") from None
         rows[spec["name"]] = {"min": spec.get("min"), "max": spec.get("max"),
-                              "unit": spec.get("unit", ""), "stretch": bool(spec.get("stretch"))}
+                              "unit": spec.get("unit", ""), "stretch": bool(spec.get("stretch")),
+                              "points": points}
     if not rows:
         raise CrossingError(f"{path} has no row measured by {', '.join(benches)}")
     return rows
@@ -110,43 +115,52 @@ def margin(value, limit):
 
 # ---- tables ----------------------------------------------------------------
 def read_figures(path, rows, names):
-    """The figures of each row at each crossing of a signoff sim run."""
+    """The figures of each row at each crossing and bias point of a signoff sim run,
+    one line per crossing and bias point that any row is held at."""
     try:
         table = read_values(path)
     except ReportError as error:
         raise CrossingError(f"cannot read the figures: {error}") from None
-    table = table[table["row"].isin(rows) & table["where"].isin(names)]
-    wide = table.pivot_table(index="where", columns="row", values="value", aggfunc="first")
-    missing = [(name, row) for name in names for row in rows
-               if name not in wide.index or row not in wide.columns or not math.isfinite(wide.loc[name, row])]
+    table = table[table["row"].isin(rows) & table["corner"].isin(names) & (table["statistic"] == "")]
+    wide = table.pivot_table(index=["corner", "bias"], columns="row", values="value", aggfunc="first")
+    points = list(dict.fromkeys(point for row in rows for point in rows[row].get("points", [""])))
+    missing = [(name, point, row) for name in names for point in points for row in rows
+               if point in rows[row].get("points", [""])
+               and ((name, point) not in wide.index or row not in wide.columns
+                    or not math.isfinite(wide.loc[(name, point), row]))]
     if missing:
-        shown = ", ".join(f"{row} at {name}" for name, row in missing[:5])
+        shown = ", ".join(f"{row} at {point_text(name, point)}" for name, point, row in missing[:5])
         raise CrossingError(f"{path} lacks {len(missing)} figures ({shown})")
-    return wide.reindex(index=names, columns=list(rows))
+    index = pd.MultiIndex.from_tuples([(name, point) for name in names for point in points])
+    return wide.reindex(index=index, columns=list(rows))
 
 
 def frame(extracted, schematic, rows):
     records = []
     for crossing in crossings():
-        record = {"crossing": crossing.name, "process": crossing.process, "temp": crossing.temp,
-                  "vdd": crossing.vdd, "res": crossing.res, "cap": crossing.cap, "kind": crossing.kind}
-        for row in rows:
-            if extracted is not None:
-                record[f"{row}_extracted"] = extracted.loc[crossing.name, row]
-            record[f"{row}_schematic"] = schematic.loc[crossing.name, row]
-        records.append(record)
+        for point in dict.fromkeys(bias for name, bias in schematic.index if name == crossing.name):
+            record = {"crossing": crossing.name, "bias": point, "point": point_text(crossing.name, point),
+                      "process": crossing.process, "temp": crossing.temp, "vdd": crossing.vdd,
+                      "res": crossing.res, "cap": crossing.cap, "kind": crossing.kind}
+            for row in rows:
+                if extracted is not None:
+                    record[f"{row}_extracted"] = extracted.loc[(crossing.name, point), row]
+                record[f"{row}_schematic"] = schematic.loc[(crossing.name, point), row]
+            records.append(record)
     return pd.DataFrame(records)
 
 
 def worst(table, rows, column_of, kind):
-    """Worst figure of each row among crossings of kind, with its margin."""
+    """Worst figure of each row among the crossings of kind and their bias points, with its margin."""
     part = table[table["kind"] == kind]
     result = []
     for row, limit in rows.items():
         column = column_of(row)
-        margins = part[column].map(lambda value, limit=limit: margin(value, limit))
+        margins = part[column].map(lambda value, limit=limit: margin(value, limit)).dropna()
+        if margins.empty:
+            raise CrossingError(f"no {row} at any {kind} crossing")
         index = margins.idxmin()
-        result.append((row, part.loc[index, column], part.loc[index, "crossing"], margins[index]))
+        result.append((row, part.loc[index, column], part.loc[index, "point"], margins[index]))
     return result
 
 
@@ -159,8 +173,8 @@ def markdown(cell, table, rows, extracted):
     column_of = (lambda row: f"{row}_extracted") if extracted else (lambda row: f"{row}_schematic")
     lines = [f"# Crossings of {cell}", "",
              f"Generated by `python3 -m domgm.crossings report {cell}` (make crossings) from",
-             f"`signoff sim` runs of the {', '.join(BENCHES)} benches at {len(table)} crossings; do not edit.",
-             f"The figures are those of the {netlist} netlist.", ""]
+             f"`signoff sim` runs of the {', '.join(BENCHES)} benches at {table['crossing'].nunique()} crossings; do not edit.",
+             f"The figures are those of the {netlist} netlist, at each bias point of a row.", ""]
     for kind, title in (("inside", "inside the specification's ranges (1.2 V, -40 to 85 C)"),
                         ("information", "outside them, for information")):
         lines += [f"Worst figure of each row over the crossings {title}:", "",
@@ -175,26 +189,27 @@ def markdown(cell, table, rows, extracted):
         lines += ["Extracted minus schematic over all crossings:", "",
                   "| Row | Least | Crossing | Greatest | Crossing |", "|---|---|---|---|---|"]
         for row in rows:
-            cost = table[f"{row}_extracted"] - table[f"{row}_schematic"]
+            cost = (table[f"{row}_extracted"] - table[f"{row}_schematic"]).dropna()
             low, high = cost.idxmin(), cost.idxmax()
-            lines.append(f"| {row} | {cost[low]:+.4g} | {table.loc[low, 'crossing']} | "
-                         f"{cost[high]:+.4g} | {table.loc[high, 'crossing']} |")
+            lines.append(f"| {row} | {cost[low]:+.4g} | {table.loc[low, 'point']} | "
+                         f"{cost[high]:+.4g} | {table.loc[high, 'point']} |")
         lines.append("")
     inside = table[table["kind"] == "inside"]
     misses = []
-    counts = {}
+    missed = {}
     for _, record in inside.iterrows():
         for row, limit in rows.items():
             if margin(record[column_of(row)], limit) < 0:
-                counts[row] = counts.get(row, 0) + 1
+                missed.setdefault(row, set()).add(record["crossing"])
                 if not limit["stretch"]:
-                    misses.append((record["crossing"], row))
+                    misses.append((record["point"], row))
     lines.append(f"Binding rows missed inside the ranges: {len(misses)}.")
-    for crossing, row in misses:
-        lines.append(f"- {row} at {crossing}")
-    for row, count in counts.items():
+    for point, row in misses:
+        lines.append(f"- {row} at {point}")
+    for row, names in missed.items():
         if rows[row]["stretch"]:
-            lines.append(f"Stretch row {row} missed at {count} of the {len(inside)} crossings inside the ranges.")
+            lines.append(f"Stretch row {row} missed at {len(names)} of the {inside['crossing'].nunique()} "
+                         f"crossings inside the ranges.")
     return "\n".join(lines) + "\n", misses
 
 

@@ -82,25 +82,49 @@ def read_wrdata(path, names):
                                             for index, name in enumerate(names)}})
 
 
-def loop_curve(source):
-    return read_wrdata(source.runs / "ac" / TYPICAL / "loop.dat", ["gain_db", "phase_deg"])
+def typical_line(table, name):
+    """Line of a row at the typical corner and the nominal bias point, or None."""
+    found = table[(table["row"] == name) & (table["corner"] == TYPICAL)
+                  & table["nominal"].astype(bool)]
+    if len(found) > 1:
+        raise DatasheetError(f"row {name} has {len(found)} lines at {TYPICAL} and the nominal bias")
+    return None if found.empty else found.iloc[0]
 
 
-def noise_curve(source):
-    return read_wrdata(source.runs / "noise" / TYPICAL / "noise.dat", ["density"])
+def typical(table, name):
+    line = typical_line(table, name)
+    return None if line is None else float(line["measured"])
 
 
-def step_curve(source):
-    return read_wrdata(source.runs / "slew" / TYPICAL / "step.dat", ["input", "output"])
+def curve_path(source, table, bench, name, file):
+    """Bench data of the run that measured a row at tt and the nominal bias point."""
+    line = typical_line(table, name)
+    if line is None:
+        raise DatasheetError(f"no {name} at {TYPICAL} to find the run that wrote {file}")
+    return source.runs / bench / report.run_folder(report.point_text(TYPICAL, line["bias"])) / file
 
 
-def offset_samples(source, row, corner=TYPICAL):
+def loop_curve(source, table):
+    return read_wrdata(curve_path(source, table, "ac", "dc_gain", "loop.dat"),
+                       ["gain_db", "phase_deg"])
+
+
+def noise_curve(source, table):
+    return read_wrdata(curve_path(source, table, "noise", "noise_1mhz", "noise.dat"), ["density"])
+
+
+def step_curve(source, table):
+    return read_wrdata(curve_path(source, table, "slew", "slew_rate", "step.dat"),
+                       ["input", "output"])
+
+
+def offset_samples(source, row, corner=TYPICAL, bias=""):
     """Values the offset bench printed in each sample's run folder."""
     bench, figure = row["figure"].split(".", 1)
     pattern = re.compile(rf"^{re.escape(figure)} = (\S+)$", re.MULTILINE)
     values = []
     for sample in range(1, int(row["samples"]) + 1):
-        log = source.runs / bench / f"{corner}_sample_{sample}" / "run.log"
+        log = source.runs / bench / report.run_folder(report.point_text(corner, bias, sample)) / "run.log"
         if not log.is_file():
             raise DatasheetError(f"missing sample log {log}")
         found = pattern.findall(log.read_text())
@@ -120,11 +144,6 @@ def check_sigma(samples, sigma, row, corner):
         raise DatasheetError(f"the {len(samples)} samples of {row['name']} at {corner} give a "
                              f"sigma of {found:.6g}, the sign-off {sigma:.6g}")
     return found
-
-
-def typical(table, name):
-    found = table[(table["row"] == name) & (table["corner"] == TYPICAL)]["measured"]
-    return None if found.empty else float(found.iloc[0])
 
 
 def check_loop(curve, table):
@@ -156,7 +175,7 @@ def check_noise(curve, table, frequency=1e6, tolerance=0.01):
 
 # ---- figures ---------------------------------------------------------------
 def summary(table):
-    """Typical, least and greatest measured figure of each row."""
+    """Typical, least and greatest measured figure of each row, over its corners and bias points."""
     lines = []
     for name, group in table.groupby("row", sort=False):
         first = group.iloc[0]
@@ -165,12 +184,12 @@ def summary(table):
                 "typical": math.nan, "minimum": math.nan, "maximum": math.nan,
                 "statistic": "", "reason": first["reason"]}
         if first["status"] != "not measured":
-            typical = group[group["corner"] == TYPICAL]
+            typical = group[(group["corner"] == TYPICAL) & group["nominal"].astype(bool)]
             line["typical"] = (typical if not typical.empty else group)["measured"].iloc[0]
             if len(group) > 1:
                 line["minimum"] = group["measured"].min()
                 line["maximum"] = group["measured"].max()
-            line["statistic"] = first["where"].partition(", ")[2]
+            line["statistic"] = first["statistic"]
             line["status"] = "met" if (group["status"] == "met").all() else "missed"
         lines.append(line)
     return pd.DataFrame(lines)
@@ -277,14 +296,20 @@ def plot_corners(rows, table, corners, level, source, run, path):
     lines = math.ceil(count / columns)
     figure, grid = plt.subplots(lines, columns, figsize=(3.3 * columns, 2.6 * lines), squeeze=False)
     for axes, row in zip(grid.flat, rows):
-        group = table[table["row"] == row["name"]].set_index("corner").reindex(
-            [corner for corner in corners if corner in set(table["corner"][table["row"] == row["name"]])])
-        places = np.arange(len(group))
-        axes.plot(places, group["measured"], marker="o", color="C0")
+        lines = table[table["row"] == row["name"]]
+        order = [corner for corner in corners if corner in set(lines["corner"])]
+        places = np.arange(len(order))
+        points = list(dict.fromkeys(lines["bias"]))
+        for index, bias in enumerate(points):
+            group = lines[lines["bias"] == bias].set_index("corner").reindex(order)
+            axes.plot(places, group["measured"], marker="o", color=f"C{index}",
+                      label=bias or None)
         for kind, bound in report.bounds(row):
             axes.axhline(bound, color="C3", linestyle="--", linewidth=0.8,
                          label=f"{kind} {bound:g}")
-        axes.set_xticks(places, group.index, rotation=45, fontsize=7, ha="right")
+        if len(points) > 1:
+            axes.legend(fontsize=6)
+        axes.set_xticks(places, order, rotation=45, fontsize=7, ha="right")
         axes.set_title(f"{row['name']} ({row.get('unit', '')})", fontsize=9)
         axes.tick_params(axis="y", labelsize=7)
         axes.grid(True, linewidth=0.3)
@@ -337,6 +362,22 @@ def corner_lines(path):
                               body)
 
 
+def bias_lines(rows):
+    """Sentences that name the bias points of the rows held at more than one."""
+    groups = {}
+    for row in rows:
+        points = report.bias_points(row)
+        if points != [""]:
+            groups.setdefault(tuple(points), []).append(row["name"])
+    if not groups:
+        return []
+    sentences = [f"The rows {', '.join(names)} hold at each of {', '.join(points)}."
+                 for points, names in groups.items()]
+    sentences.append(f"The other rows are measured at the bench's own IBIAS of "
+                     f"{report.BIAS_CURRENT * 1e6:g} uA.")
+    return [" ".join(sentences), ""]
+
+
 def datasheet_text(source, run, folder):
     """Write the plots into folder and return the datasheet's text."""
     cell = source.cell
@@ -357,17 +398,17 @@ def datasheet_text(source, run, folder):
         raise DatasheetError(f"{source.limits} has {len(statistic_rows)} Monte Carlo rows, "
                              "expected one")
     offset_row = statistic_rows[0]
-    offset_sigma = table[(table["row"] == offset_row["name"]) & (table["corner"] == TYPICAL)]
-    if offset_sigma.empty:
+    offset_sigma = typical_line(table, offset_row["name"])
+    if offset_sigma is None:
         raise DatasheetError(f"row {offset_row['name']} has no sigma at {TYPICAL}")
-    samples = offset_samples(source, offset_row)
-    check_sigma(samples, offset_sigma["measured"].iloc[0], offset_row, TYPICAL)
+    samples = offset_samples(source, offset_row, TYPICAL, offset_sigma["bias"])
+    check_sigma(samples, offset_sigma["measured"], offset_row, TYPICAL)
 
-    loop = loop_curve(source)
+    loop = loop_curve(source, table)
     check_loop(loop, table)
-    noise = noise_curve(source)
+    noise = noise_curve(source, table)
     check_noise(noise, table)
-    step = step_curve(source)
+    step = step_curve(source, table)
     shown = plotted_rows(rows, table)
 
     # plots
@@ -405,12 +446,15 @@ def datasheet_text(source, run, folder):
               f"measured on {offset_row['samples']} mismatch samples of fixed seed at each of "
               f"{', '.join(offset_row.get('corners', corners))}.", ""]
     lines += corner_lines(source.limits) + [""]
+    lines += bias_lines(rows)
 
+    nominal = f"{report.BIAS_CURRENT * 1e6:g} uA"
     figures = summary(table)
     lines += ["## 4 Figures", "",
-              "The table below gives each row of the specification with its figure at tt and "
-              "the least and greatest over its corners. The offset row is the sigma of the "
-              "Monte Carlo samples. Stretch rows gate nothing.", ""]
+              f"The table below gives each row of the specification with its figure at "
+              f"{TYPICAL} and {nominal}, and the least and greatest over its corners and bias "
+              f"points. The offset row is the sigma of the Monte Carlo samples. Stretch rows "
+              f"gate nothing.", ""]
     body = []
     for _, line in figures.iterrows():
         if line["status"] == "not measured":
@@ -433,13 +477,15 @@ def datasheet_text(source, run, folder):
     spread = table[table["row"] == offset_row["name"]]
     unit = offset_row.get("unit", "")
     lines += report.table_lines(("Corner", "Samples", "Sigma", "Unit"),
-                                [[line["corner"], str(offset_row["samples"]),
+                                [[report.point_text(line["corner"], line["bias"]),
+                                  str(offset_row["samples"]),
                                   report.figure_text(line["measured"], unit), unit]
                                  for _, line in spread.iterrows()]) + [""]
     lines += [f"At {TYPICAL} the samples have a mean of {np.mean(samples):.3f} {unit}.", ""]
 
     lines += ["## 5 Plots", "",
-              f"The curves were written by the benches at {TYPICAL} in the same sign-off run, "
+              f"The curves were written by the benches at {TYPICAL} and {nominal} in the same "
+              f"sign-off run, "
               f"and the histogram holds the values that the offset bench printed for each "
               f"sample.", ""]
     captions = {
@@ -450,7 +496,8 @@ def datasheet_text(source, run, folder):
                    "is the figure of the row noise_1mhz.",
         "step":    "The input is stepped between 0.2 and 0.6 V. The slew rate is the smaller "
                    "of the rising and falling peak slopes of OUT.",
-        "corners": ("Each binding row is drawn against corner, with its limit dashed."
+        "corners": ("Each binding row is drawn against corner, a line for each bias point, "
+                    "with its limit dashed."
                     if any(not row.get("stretch", False) for row in shown) else
                     f"{cell} carries stretch rows only, so every row measured at each corner "
                     f"is drawn, with its limit dashed."),

@@ -2,6 +2,8 @@
 # report.py  results table of a cell and the document check
 # ----------------------------------------------------------------------------
 import argparse
+import decimal
+import itertools
 import json
 import math
 import re
@@ -15,6 +17,7 @@ from pathlib import Path
 import pandas as pd
 
 from domgm import files
+from domgm.sizing.miller import BIAS_CURRENT
 
 SCHEMATIC_BENCHES = ("ac", "noise", "op", "psrr", "cmrr", "slew", "tia")
 VALUE_COLUMNS     = ["row", "where", "value", "unit", "netlist"]
@@ -28,7 +31,18 @@ TOLERANCE         = 0.01
 FIGURE_COLUMNS    = ("Predicted", "Schematic", "Extracted", "Minimum", "Typical", "Maximum",
                      "Sigma")
 TEXT_COLUMNS      = ("Limit",)
-KEY_COLUMNS       = ("Row", "Corner")
+KEY_COLUMNS       = ("Row", "Corner", "Bias")
+
+# where of a values.csv line: a corner, the settings of the row's at, then a
+# mismatch sample or a statistic over the samples; a cell figure instead
+# names the bounding box that it was read from.
+WHERE       = re.compile(r"^(?P<corner>\w[\w.+-]*)(?P<bias>(?: [A-Za-z_]\w*=[^\s,=]+)*)"
+                         r"(?: sample (?P<sample>[1-9]\d*))?(?:, (?P<statistic>.*))?$")
+STATISTIC   = re.compile(r"^(?:mean|sigma|sigma/mean|3sigma) of [1-9]\d* samples$")
+CELL_FIGURE = re.compile(r"^the bounding box of \w[\w.+-]*$")
+SUFFIXES    = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
+SPICE       = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$",
+                         re.IGNORECASE)
 
 
 class ReportError(ValueError):
@@ -154,8 +168,74 @@ def read_limits(path):
     return rows, corners
 
 
+def spice_value(text, what="value"):
+    match = SPICE.match(str(text).strip())
+    if not match:
+        raise ReportError(f"{what} {text!r} is not a SPICE number")
+    exponent = SUFFIXES[match.group(2).lower()] if match.group(2) else 0
+    return float(decimal.Decimal(match.group(1)).scaleb(exponent))
+
+
+def split_where(where):
+    """Corner, bias point, sample and statistic of a where; a garbled one fails."""
+    if CELL_FIGURE.match(where):
+        return where, "", "", ""
+    match = WHERE.match(where)
+    if not match:
+        raise ReportError(f"cannot parse where {where!r}")
+    corner, bias, sample, statistic = (match.group(part) or "" for part in
+                                       ("corner", "bias", "sample", "statistic"))
+    bias = bias.strip()
+    names = [setting.partition("=")[0] for setting in bias.split()]
+    if len(set(names)) != len(names):
+        raise ReportError(f"where {where!r} sets {names[0]} twice")
+    if statistic and (sample or not STATISTIC.match(statistic)):
+        raise ReportError(f"where {where!r} has no statistic of signoff's")
+    return corner, bias, sample, statistic
+
+
+def bias_settings(bias):
+    return dict(setting.split("=", 1) for setting in bias.split())
+
+
+def bias_current(bias):
+    """IBIAS of a bias point in A. A row without at runs at the bench's own
+    .param ibias, which every bench sets to the nominal current."""
+    settings = bias_settings(bias)
+    if "ibias" not in settings:
+        return BIAS_CURRENT
+    return spice_value(settings["ibias"], f"ibias of {bias!r}")
+
+
+def is_nominal(bias):
+    """The bias point at which the sizing predicts: the nominal IBIAS and nothing else changed."""
+    settings = bias_settings(bias)
+    if set(settings) - {"ibias"}:
+        return False
+    return math.isclose(bias_current(bias), BIAS_CURRENT, rel_tol=1e-9)
+
+
+def bias_points(row):
+    """Bias points of a row of the limits, as signoff writes them; one empty one without at."""
+    settings = row.get("at", {})
+    if not isinstance(settings, dict):
+        raise ReportError(f"row {row.get('name')} has an at that is not a table")
+    choices = [value if isinstance(value, list) else [value] for value in settings.values()]
+    return [" ".join(f"{name}={value}" for name, value in zip(settings, values))
+            for values in itertools.product(*choices)]
+
+
+def point_text(corner, bias="", sample=""):
+    return " ".join(part for part in (corner, bias, f"sample {sample}" if sample else "") if part)
+
+
+def run_folder(point):
+    """Folder name that signoff gives the run of a point, spec/BENCH/FOLDER."""
+    return re.sub(r"[^\w.+-]", "_", point)
+
+
 def read_values(path):
-    """values.csv of signoff, with where split into corner and statistic."""
+    """values.csv of signoff, with where split into corner, bias point, sample and statistic."""
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"missing values file {path}")
@@ -169,8 +249,15 @@ def read_values(path):
 
     table["value"] = [number(line.value, f"{path} line {index + 2}, {line.row} at {line.where}")
                       for index, line in enumerate(table.itertuples())]
-    parts = table["where"].str.partition(", ")
-    table["corner"], table["statistic"] = parts[0], parts[2]
+    parts = []
+    for index, line in enumerate(table.itertuples()):
+        try:
+            parts.append(split_where(line.where))
+        except ReportError as error:
+            raise ReportError(f"{path} line {index + 2}, {line.row}: {error}") from None
+    for column, values in zip(("corner", "bias", "sample", "statistic"),
+                              zip(*parts) if parts else ([],) * 4):
+        table[column] = list(values)
     twice = table[table.duplicated(["row", "where"])]
     if not twice.empty:
         raise ReportError(f"{path} holds {twice.iloc[0]['row']} at {twice.iloc[0]['where']} twice")
@@ -241,15 +328,15 @@ def prediction_error(predicted, reference, unit):
     return (predicted - reference) / abs(reference)
 
 
-def pick(table, name, corner, path):
-    found = table[(table["row"] == name) & (table["corner"] == corner)]
+def pick(table, name, corner, bias, path):
+    found = table[(table["row"] == name) & (table["corner"] == corner) & (table["bias"] == bias)]
     if found.empty:
-        raise ReportError(f"row {name} has no value at {corner} in {path}")
+        raise ReportError(f"row {name} has no value at {point_text(corner, bias)} in {path}")
     return found.iloc[0]
 
 
 def results(source):
-    """One line per row and corner, with every figure, the margin and the prediction error."""
+    """One line per row, corner and bias point, with every figure, the margin and the prediction error."""
     rows, corners = read_limits(source.limits)
     measured = read_values(source.values)
     schematic = read_values(source.schematic) if source.schematic else None
@@ -274,41 +361,47 @@ def results(source):
             places = list(found["corner"])
             if len(places) != 1:
                 raise ReportError(f"row {name} is a cell figure but has {len(places)} values")
+            points = [""]
         else:
             places = list(row.get("corners", corners))
-            strays = set(found["corner"]) - set(places)
+            points = bias_points(row)
+            strays = {point_text(corner, bias) for corner, bias in zip(found["corner"], found["bias"])
+                      if corner not in places or bias not in points}
             if strays:
                 raise ReportError(f"row {name} has values at {', '.join(sorted(strays))}, "
-                                  f"which are not its corners, in {source.values}")
+                                  f"which are not its corners and bias points, in {source.values}")
         statistic = f"{row['statistic']} of {row['samples']} samples" if "statistic" in row else ""
         key = PREDICTED_NAMES.get(row["figure"], figure)
         is_predicted = any(key in values for values in predicted.values())
 
-        for corner in places:
-            line = pick(measured, name, corner, source.values)
+        for corner, bias in itertools.product(places, points):
+            place = point_text(corner, bias)
+            line = pick(measured, name, corner, bias, source.values)
             if line["statistic"] != statistic:
-                raise ReportError(f"row {name} at {corner} is {line['statistic'] or 'one run'} "
+                raise ReportError(f"row {name} at {place} is {line['statistic'] or 'one run'} "
                                   f"in {source.values}, expected {statistic or 'one run'}")
             if line["unit"] != unit:
                 raise ReportError(f"row {name} is in {line['unit']} in {source.values}, "
                                   f"expected {unit}")
             if line["netlist"] not in NETLIST_COLUMNS:
-                raise ReportError(f"row {name} at {corner} has netlist {line['netlist']!r} "
+                raise ReportError(f"row {name} at {place} has netlist {line['netlist']!r} "
                                   f"in {source.values}")
-            entry = {"row": name, "where": line["where"], "corner": corner,
+            entry = {"row": name, "where": line["where"], "corner": corner, "bias": bias,
+                     "statistic": statistic, "nominal": is_nominal(bias),
                      "limit": limit_text(row), "unit": unit, "stretch": stretch,
                      "predicted": math.nan, "schematic": math.nan, "extracted": math.nan,
                      "measured": line["value"], "level": NETLIST_COLUMNS[line["netlist"]]}
             entry[entry["level"]] = line["value"]
 
             if schematic is not None and bench in SCHEMATIC_BENCHES:
-                other = pick(schematic, name, corner, source.schematic)
+                other = pick(schematic, name, corner, bias, source.schematic)
                 if other["netlist"] != "schematic" or other["unit"] != unit:
-                    raise ReportError(f"row {name} at {corner} in {source.schematic} is not a "
+                    raise ReportError(f"row {name} at {place} in {source.schematic} is not a "
                                       f"schematic figure in {unit}")
                 entry["schematic"] = other["value"]
 
-            if is_predicted:
+            # The sizing predicts at the nominal IBIAS only.
+            if is_predicted and entry["nominal"]:
                 if key not in predicted.get(corner, {}):
                     raise ReportError(f"{source.sizing} predicts {key}, but not at {corner}")
                 entry["predicted"] = number(predicted[corner][key],
@@ -325,10 +418,20 @@ def results(source):
     for column in ("predicted", "schematic", "extracted", "measured", "margin", "error"):
         if column not in table:
             table[column] = math.nan
-    for column in ("corner", "against", "reason"):
+    for column in ("corner", "bias", "statistic", "against", "reason"):
         if column not in table:
             table[column] = ""
-    return table.fillna({"corner": "", "against": "", "reason": ""})
+    if "nominal" not in table:
+        table["nominal"] = False
+    return table.fillna({"corner": "", "bias": "", "statistic": "", "against": "", "reason": "",
+                         "nominal": False})
+
+
+def place_text(line):
+    """Corner of a results line, with its statistic; the bias point has a column of its own."""
+    if not line["corner"]:
+        return "-"
+    return f"{line['corner']}, {line['statistic']}" if line["statistic"] else line["corner"]
 
 
 # ---- text ------------------------------------------------------------------
@@ -407,14 +510,18 @@ def render_results(source, run, table, signoff, sizing, schematic_date=None):
               f"figures in dB and degrees and relative otherwise. A blank predicted figure is "
               f"one that the sizing does not model. Stretch rows gate nothing. The offset rows "
               f"are the sigma of the Monte Carlo samples at each corner.", ""]
+    lines += [f"A row that is held at several bias points has a line for each, named in the "
+              f"Bias column, and a dash there marks the bench's own IBIAS of "
+              f"{BIAS_CURRENT * 1e6:g} uA. The sizing predicts at {BIAS_CURRENT * 1e6:g} uA, "
+              f"so the other bias points carry no prediction.", ""]
 
-    header = ["Row", "Corner", "Limit", "Unit", "Predicted", "Schematic"]
+    header = ["Row", "Corner", "Bias", "Limit", "Unit", "Predicted", "Schematic"]
     header += ["Extracted"] if layout else []
     header += ["Margin", "Prediction error", "Status"]
     body = []
     for _, line in table.iterrows():
         unit = line["unit"]
-        cells = [line["row"], line["where"] or "-", line["limit"], unit,
+        cells = [line["row"], place_text(line), line["bias"] or "-", line["limit"], unit,
                  figure_text(line["predicted"], unit), figure_text(line["schematic"], unit)]
         cells += [figure_text(line["extracted"], unit)] if layout else []
         cells += ["" if math.isnan(line["margin"]) else f"{line['margin'] * 100:+.1f} %",

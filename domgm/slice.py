@@ -13,7 +13,7 @@ from scipy.optimize import brentq
 from domgm import files, mixer, passives
 from domgm import switch as switch_table
 from domgm import spec as receiver
-from domgm.report import ReportError, read_values
+from domgm.report import ReportError, is_nominal, read_values
 
 CELL          = "tia_slice"
 GENERATOR     = "python3 -m domgm.slice size"
@@ -235,11 +235,14 @@ def size(spec_path, switch_path, opamp_path, limits=LIMITS, values=None):
 def read_figures(path, corner="tt"):
     try:
         table = read_values(path)
+        table = table[(table["corner"] == corner) & (table["statistic"] == "")
+                      & (table["sample"] == "")]
+        table = table[[is_nominal(bias) for bias in table["bias"]]]
     except ReportError as error:
         raise SliceError(f"cannot read the simulated figures: {error}") from None
     figures = {}
     for row in ("s11", "transimpedance"):
-        found = table[(table["row"] == row) & (table["where"] == corner)]["value"]
+        found = table[table["row"] == row]["value"]
         if len(found) != 1:
             raise SliceError(f"{path} gives no single {row} at {corner}")
         figures[row] = float(found.iloc[0])

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from domgm import spec as receiver
-from domgm.report import ReportError, read_values
+from domgm.report import ReportError, is_nominal, read_values
 from domgm.sizing import limits as limits_file
 from domgm.sizing import miller
 from domgm.sizing.run import FingerCapacitances
@@ -40,13 +40,19 @@ def design_of(sizing_path):
 
 
 def simulated_gains(values_path, corners, row="dc_gain"):
-    """DC gain of each corner from a spec/values.csv of signoff."""
+    """DC gain of each corner at the nominal IBIAS, at which the sizing predicts, from a
+    spec/values.csv of signoff."""
     try:
         table = read_values(values_path)
+        found = table[(table["row"] == row) & (table["statistic"] == "") & (table["sample"] == "")]
+        found = found[[is_nominal(bias) for bias in found["bias"]]]
     except ReportError as error:
         raise CheckError(f"cannot read the simulated figures: {error}") from None
-    found = table[table["row"] == row]
-    gains = dict(zip(found["where"], found["value"]))
+    twice = found[found.duplicated("corner")]
+    if not twice.empty:
+        raise CheckError(f"{values_path}: {row} at {twice.iloc[0]['corner']} is given at two "
+                         f"nominal bias points")
+    gains = dict(zip(found["corner"], found["value"]))
     missing = [corner for corner in corners if corner not in gains]
     if missing:
         raise CheckError(f"{values_path}: no {row} at {', '.join(missing)}")

@@ -16,9 +16,9 @@ FIXTURES = ROOT / "tests" / "fixtures"
 SIZING = ROOT / "design" / "miller_ota" / "sizing.json"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ff_cold_rc", "ss_hot_rc"]
 
-# gaincheck_values.csv is the spec/values.csv of
-# `signoff sim signoff/miller_ota.toml ac noise op psrr slew tia --schematic --samples 0`
-# on the committed sizing, so the check must pass on it.
+# gaincheck_values.csv is the spec/values.csv of `make gaincheck` on the
+# committed sizing, so the check must pass on it. Its dc_gain is held at
+# three bias points, while write_values gives the where of a row without at.
 
 
 def write_values(path, gains, extra=()):
@@ -59,6 +59,45 @@ def test_prediction_without_simulation_fails():
 def test_values_are_read_for_every_corner():
     gains = gaincheck.simulated_gains(FIXTURES / "gaincheck_values.csv", CORNERS)
     assert set(CORNERS) <= set(gains)
+
+
+def test_the_fixture_is_read_at_the_nominal_bias_point():
+    gains = gaincheck.simulated_gains(FIXTURES / "gaincheck_values.csv", CORNERS)
+    assert gains["tt"] == 57.87296
+    assert gains["ff_hot"] == 56.15785
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_nominal_bias_point_is_picked_in_either_order(tmp_path, order):
+    extra = [["dc_gain", f"{corner} ibias={current}", value, "dB", "schematic"]
+             for corner in CORNERS
+             for current, value in [("9u", 56.0), ("10u", 57.0), ("11u", 58.0)][::order]]
+    path = write_values(tmp_path / "values.csv", {}, extra)
+    assert gaincheck.simulated_gains(path, CORNERS) == {corner: 57.0 for corner in CORNERS}
+
+
+def test_a_corner_without_its_nominal_bias_point_fails(tmp_path):
+    extra = [["dc_gain", f"{corner} ibias={current}", 57.0, "dB", "schematic"]
+             for corner in CORNERS for current in ("9u", "10u", "11u")
+             if (corner, current) != ("ss_cold", "10u")]
+    path = write_values(tmp_path / "values.csv", {}, extra)
+    with pytest.raises(gaincheck.CheckError, match="no dc_gain at ss_cold"):
+        gaincheck.simulated_gains(path, CORNERS)
+
+
+def test_a_corner_at_two_nominal_bias_points_fails(tmp_path):
+    path = write_values(tmp_path / "values.csv", {corner: 57.0 for corner in CORNERS},
+                        extra=[["dc_gain", "tt ibias=10u", 57.5, "dB", "schematic"]])
+    with pytest.raises(gaincheck.CheckError, match="dc_gain at tt is given at two nominal bias points"):
+        gaincheck.simulated_gains(path, CORNERS)
+
+
+@pytest.mark.parametrize("where", ["tt ibias=", "tt ibias 10u", "", "tt, 40 samples"])
+def test_garbled_where_fails(tmp_path, where):
+    path = write_values(tmp_path / "values.csv", {corner: 57.0 for corner in CORNERS[1:]},
+                        extra=[["dc_gain", where, 57.0, "dB", "schematic"]])
+    with pytest.raises(gaincheck.CheckError, match="cannot parse where|no statistic"):
+        gaincheck.simulated_gains(path, CORNERS)
 
 
 def test_missing_corner_fails(tmp_path):

@@ -52,10 +52,44 @@ def drop_lines(path, start):
     path.write_text("".join(kept))
 
 
-def line_of(table, row, corner):
-    found = table[(table["row"] == row) & (table["corner"] == corner)]
+def line_of(table, row, corner, bias=""):
+    found = table[(table["row"] == row) & (table["corner"] == corner) & (table["bias"] == bias)]
     assert len(found) == 1
     return found.iloc[0]
+
+
+# The locked limits hold these rows at 9, 10 and 11 uA. held() turns a copy of
+# the CI run into the form that a sign-off of such limits writes: the 10 uA
+# line keeps the run's figure and the other two are scaled by FACTORS.
+HELD    = ("dc_gain", "ugb", "phase_margin", "noise_1mhz")
+FACTORS = {"9u": 0.99, "10u": 1.0, "11u": 1.005}
+AT      = 'at        = {ibias = ["9u", "10u", "11u"]}'
+
+
+def hold_values(path):
+    lines = path.read_text().splitlines()
+    kept = [lines[0]]
+    for line in lines[1:]:
+        row, where, value, rest = line.split(",", 3)
+        if row not in HELD:
+            kept.append(line)
+            continue
+        for current, factor in FACTORS.items():
+            kept.append(f"{row},{where} ibias={current},{float(value) * factor!r},{rest}")
+    path.write_text("\n".join(kept) + "\n")
+
+
+def held(folder):
+    limits = folder / "miller_ota.limits.toml"
+    text = limits.read_text()
+    for name in HELD:
+        start = text.index(f'name      = "{name}"')
+        end = text.index("\n\n", start)
+        text = text[:end] + "\n" + AT + text[end:]
+    limits.write_text(text)
+    hold_values(folder / "miller_ota" / "spec" / "values.csv")
+    hold_values(folder / "miller_ota.schematic.csv")
+    return folder
 
 
 # ---- lines of the CI run ---------------------------------------------------
@@ -102,7 +136,7 @@ def test_folded_is_at_schematic_level():
     text = report.results_text(folded(), RUN)
     assert "Extracted" not in text
     assert "every figure below is at schematic level" in text
-    assert "| area | - | <= 15000 | um2 |  |  |  |  | not measured, folded_ota has no layout yet |" in text
+    assert "| area | - | - | <= 15000 | um2 |  |  |  |  | not measured, folded_ota has no layout yet |" in text
 
 
 def test_document_names_its_command_and_run():
@@ -115,11 +149,154 @@ def test_document_names_its_command_and_run():
 
 def test_document_lines():
     text = report.results_text(miller(), RUN)
-    assert ("| dc_gain | tt | >= 50 | dB | 57.87 | 57.87 | 57.53 | +15.1 % | -0.004 dB | met |"
+    assert ("| dc_gain | tt | - | >= 50 | dB | 57.87 | 57.87 | 57.53 | +15.1 % | -0.004 dB | met |"
             in text)
-    assert ("| offset_sigma | tt, sigma of 40 samples | <= 2.5 | mV | 0.2879 |  | 0.3205 | "
+    assert ("| offset_sigma | tt, sigma of 40 samples | - | <= 2.5 | mV | 0.2879 |  | 0.3205 | "
             "+87.2 % | -10.2 % (extracted) | met |" in text)
-    assert "| dc_error | ss_cold | <= 5 | mV | 0.4971 | 0.5463 | 0.6933 |" in text
+    assert "| dc_error | ss_cold | - | <= 5 | mV | 0.4971 | 0.5463 | 0.6933 |" in text
+
+
+# ---- bias points -------------------------------------------------------------
+@pytest.mark.parametrize("where, parts", [
+    ("tt", ("tt", "", "", "")),
+    ("ss_hot_rc", ("ss_hot_rc", "", "", "")),
+    ("tt ibias=9u", ("tt", "ibias=9u", "", "")),
+    ("ff_cold_rc ibias=11u", ("ff_cold_rc", "ibias=11u", "", "")),
+    ("tt temp=-40 vdd=1.08", ("tt", "temp=-40 vdd=1.08", "", "")),
+    ("tt sample 3", ("tt", "", "3", "")),
+    ("tt ibias=9u sample 12", ("tt", "ibias=9u", "12", "")),
+    ("tt, sigma of 40 samples", ("tt", "", "", "sigma of 40 samples")),
+    ("ss_cold ibias=10u, 3sigma of 30 samples", ("ss_cold", "ibias=10u", "", "3sigma of 30 samples")),
+    ("the bounding box of miller_ota", ("the bounding box of miller_ota", "", "", "")),
+])
+def test_where_is_split(where, parts):
+    assert report.split_where(where) == parts
+
+
+@pytest.mark.parametrize("where", [
+    "", " tt", "tt ", "tt  ibias=9u", "tt ibias", "tt ibias=", "tt =9u", "tt ibias=9u ibias=10u",
+    "tt,sigma of 40 samples", "tt, sigma of forty samples", "tt, worst", "tt ibias=9u,",
+    "tt sample 0", "tt sample 3, sigma of 40 samples", "tt ibias=9u, sigma of 40 samples, again",
+    "the bounding box of",
+])
+def test_garbled_where_fails(where):
+    with pytest.raises(report.ReportError, match="where"):
+        report.split_where(where)
+
+
+def test_garbled_where_in_a_values_file_fails(copy):
+    edit(copy / "miller_ota/spec/values.csv", "ugb,tt,", "ugb,tt ibias 9u,")
+    with pytest.raises(report.ReportError, match="line 9, ugb: cannot parse where 'tt ibias 9u'"):
+        report.read_values(copy / "miller_ota/spec/values.csv")
+
+
+def test_values_of_a_sign_off_at_three_bias_points_are_read():
+    table = report.read_values(ROOT / "tests" / "fixtures" / "values_bias_points.csv")
+    assert len(table) == 4 * 7 * 3 + 7
+    gain = table[table["row"] == "dc_gain"]
+    assert list(gain["bias"][:3]) == ["ibias=9u", "ibias=10u", "ibias=11u"]
+    assert set(gain["corner"]) == {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ff_cold_rc",
+                                   "ss_hot_rc"}
+    assert set(table[table["row"] == "dc_error"]["bias"]) == {""}
+    assert (table["statistic"] == "").all() and (table["sample"] == "").all()
+
+
+@pytest.mark.parametrize("bias, current, nominal", [
+    ("", 10e-6, True), ("ibias=10u", 10e-6, True), ("ibias=1e-5", 10e-6, True),
+    ("ibias=9u", 9e-6, False), ("ibias=11u", 11e-6, False), ("ibias=10.0001u", 10.0001e-6, False),
+    ("ibias=10u vdd=1.08", 10e-6, False), ("vdd=1.08", 10e-6, False),
+])
+def test_bias_current_and_the_nominal_point(bias, current, nominal):
+    assert report.bias_current(bias) == pytest.approx(current, rel=1e-12)
+    assert report.is_nominal(bias) is nominal
+
+
+def test_garbled_bias_current_fails():
+    with pytest.raises(report.ReportError, match="'ten' is not a SPICE number"):
+        report.bias_current("ibias=ten")
+
+
+@pytest.mark.parametrize("row, points", [
+    ({"name": "gain"}, [""]),
+    ({"name": "gain", "at": {"ibias": ["9u", "10u", "11u"]}}, ["ibias=9u", "ibias=10u", "ibias=11u"]),
+    ({"name": "gain", "at": {"ibias": "9u"}}, ["ibias=9u"]),
+    ({"name": "gain", "at": {"temp": [-40, 125], "vdd": 1.0}}, ["temp=-40 vdd=1.0", "temp=125 vdd=1.0"]),
+])
+def test_bias_points_of_a_row(row, points):
+    assert report.bias_points(row) == points
+
+
+def test_garbled_at_fails():
+    with pytest.raises(report.ReportError, match="row gain has an at that is not a table"):
+        report.bias_points({"name": "gain", "at": ["9u"]})
+
+
+@pytest.mark.parametrize("point, folder", [("tt", "tt"), ("tt ibias=9u", "tt_ibias_9u"),
+                                           ("tt ibias=9u sample 3", "tt_ibias_9u_sample_3"),
+                                           ("ss_hot_rc vdd=1.08", "ss_hot_rc_vdd_1.08")])
+def test_run_folder_of_a_point(point, folder):
+    assert report.run_folder(point) == folder
+
+
+def test_held_rows_have_a_line_per_corner_and_bias_point(copy):
+    table = report.results(miller(held(copy)))
+    assert len(table) == 4 * 7 * 3 + 5 + 1 + 7
+    gain = table[table["row"] == "dc_gain"]
+    assert list(gain["bias"][:3]) == ["ibias=9u", "ibias=10u", "ibias=11u"]
+    assert set(table[table["row"] == "dc_error"]["bias"]) == {""}
+
+
+def test_prediction_is_compared_at_the_nominal_bias_point_only(copy):
+    table = report.results(miller(held(copy)))
+    nominal = line_of(table, "dc_gain", "tt", "ibias=10u")
+    assert nominal["predicted"] == 57.8694
+    assert (nominal["schematic"], nominal["extracted"]) == (57.87296, 57.5302)
+    assert nominal["error"] == pytest.approx(57.8694 - 57.87296)
+    for bias, factor in (("ibias=9u", 0.99), ("ibias=11u", 1.005)):
+        line = line_of(table, "dc_gain", "tt", bias)
+        assert math.isnan(line["predicted"]) and math.isnan(line["error"])
+        assert line["extracted"] == pytest.approx(57.5302 * factor)
+        assert line["schematic"] == pytest.approx(57.87296 * factor)
+    dc_error = line_of(table, "dc_error", "tt")
+    assert dc_error["nominal"] and dc_error["predicted"] == 0.3918
+
+
+def test_held_document_lines(copy):
+    text = report.results_text(miller(held(copy)), RUN)
+    assert ("| dc_gain | tt | ibias=10u | >= 50 | dB | 57.87 | 57.87 | 57.53 | +15.1 % | "
+            "-0.004 dB | met |" in text)
+    assert "| dc_gain | tt | ibias=9u | >= 50 | dB |  | 57.29 | 56.95 | +13.9 % |  | met |" in text
+    assert "| dc_error | ss_cold | - | <= 5 | mV | 0.4971 | 0.5463 | 0.6933 |" in text
+    assert "| offset_sigma | tt, sigma of 40 samples | - | <= 2.5 | mV | 0.2879 |" in text
+    assert "so the other bias points carry no prediction" in text
+    assert len(report.figures(text)) == (4 * 7 * 3 + 5 + 1 + 7) * 4
+
+
+def test_held_row_missing_a_bias_point_fails(copy):
+    drop_lines(held(copy) / "miller_ota/spec/values.csv", "ugb,ss_hot ibias=11u,")
+    with pytest.raises(report.ReportError, match="row ugb has no value at ss_hot ibias=11u in"):
+        report.results(miller(copy))
+
+
+def test_held_row_at_its_corner_alone_fails(copy):
+    folder = held(copy)
+    edit(folder / "miller_ota/spec/values.csv", "ugb,ss_hot ibias=11u,", "ugb,ss_hot,")
+    with pytest.raises(report.ReportError, match="row ugb has values at ss_hot, which are not its "
+                                                 "corners and bias points"):
+        report.results(miller(copy))
+
+
+def test_row_at_a_bias_point_it_is_not_held_at_fails(copy):
+    edit(held(copy) / "miller_ota/spec/values.csv", "dc_error,tt,", "dc_error,tt ibias=9u,")
+    with pytest.raises(report.ReportError, match="row dc_error has values at tt ibias=9u"):
+        report.results(miller(copy))
+
+
+def test_held_row_missing_a_schematic_bias_point_fails(copy):
+    drop_lines(held(copy) / "miller_ota.schematic.csv", "phase_margin,ff_cold_rc ibias=9u,")
+    with pytest.raises(report.ReportError,
+                       match="phase_margin has no value at ff_cold_rc ibias=9u in .*schematic"):
+        report.results(miller(copy))
 
 
 # ---- broken inputs ---------------------------------------------------------

@@ -151,6 +151,31 @@ def test_garbled_values_fail(tmp_path):
         tia_slice.check(SIZING, path)
 
 
+def test_figures_at_another_bias_point_are_left_out(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "s11,tt ibias=9u,-30.0,dB,schematic\n"
+                    f"s11,tt ibias=10u,{predicted_s11()},dB,schematic\n"
+                    "transimpedance,tt,50,dBohm,schematic\n")
+    assert tia_slice.check(SIZING, path) is True
+
+
+def test_figures_only_at_another_bias_point_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ns11,tt ibias=9u,-9.3,dB,schematic\n"
+                    "transimpedance,tt,50,dBohm,schematic\n")
+    with pytest.raises(tia_slice.SliceError, match="no single s11 at tt"):
+        tia_slice.check(SIZING, path)
+
+
+def test_garbled_where_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ns11,tt ibias=,-9.3,dB,schematic\n"
+                    "transimpedance,tt,50,dBohm,schematic\n")
+    with pytest.raises(tia_slice.SliceError, match="cannot parse where 'tt ibias='"):
+        tia_slice.check(SIZING, path)
+
+
 def test_command_exit_codes(tmp_path, capsys):
     assert tia_slice.main(["check", str(SIZING), str(values(tmp_path, predicted_s11()))]) == 0
     assert tia_slice.main(["check", str(SIZING), str(values(tmp_path, predicted_s11() + 3))]) == 1

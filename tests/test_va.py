@@ -110,6 +110,60 @@ def test_figure_given_twice_fails(tmp_path):
         behaviour.read_figures(write_values(tmp_path / "values.csv", records))
 
 
+# Rows that the locked limits hold at 9, 10 and 11 uA, as a sign-off run now writes them
+HELD = ("dc_gain", "ugb", "phase_margin", "noise_1mhz", "supply_current")
+
+
+def bias_records(order=1):
+    """The fixture's records with each held row at three bias points; 10 uA keeps the figure."""
+    records = []
+    for row, where, value, unit, netlist in case_records():
+        if row in HELD and where == "tt":
+            for current, factor in [("9u", 0.9), ("10u", 1.0), ("11u", 1.1)][::order]:
+                records.append([row, f"tt ibias={current}", f"{float(value) * factor!r}", unit, netlist])
+        else:
+            records.append([row, where, value, unit, netlist])
+    return records
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_are_read_at_the_nominal_bias_point_in_either_order(tmp_path, order):
+    path = write_values(tmp_path / "values.csv", bias_records(order))
+    assert behaviour.read_figures(path) == behaviour.read_figures(VALUES)
+
+
+def test_figures_are_read_at_the_bias_point_of_the_run(tmp_path):
+    records = bias_records() + [["dc_error", "tt ibias=9u", "0.5", "mV", "layout"]]
+    figures = behaviour.read_figures(write_values(tmp_path / "values.csv", records), current=9e-6)
+    assert figures["ugb"] == pytest.approx(58.98566e6 * 0.9)
+    assert figures["dc_error"] == pytest.approx(0.5e-3)
+
+
+def test_figures_missing_at_the_bias_point_of_the_run_fail(tmp_path):
+    path = write_values(tmp_path / "values.csv", bias_records())
+    with pytest.raises(behaviour.BehaviourError, match="no dc_error at tt and 9 uA"):
+        behaviour.read_figures(path, current=9e-6)
+
+
+def test_figure_given_at_two_nominal_bias_points_fails(tmp_path):
+    records = bias_records() + [["dc_error", "tt ibias=10u", "0.5", "mV", "layout"]]
+    with pytest.raises(behaviour.BehaviourError, match="dc_error is given 2 times at tt and 10 uA"):
+        behaviour.read_figures(write_values(tmp_path / "values.csv", records))
+
+
+@pytest.mark.parametrize("where", ["tt ibias=", "tt ibias=9u ibias=10u", "tt ibias=9u, worst", ""])
+def test_garbled_where_fails(tmp_path, where):
+    records = case_records() + [["ugb", where, "60", "MHz", "layout"]]
+    with pytest.raises(behaviour.BehaviourError, match="cannot read the measured figures: .*where"):
+        behaviour.read_figures(write_values(tmp_path / "values.csv", records))
+
+
+def test_garbled_bias_current_fails(tmp_path):
+    records = bias_records() + [["dc_error", "tt ibias=ten", "0.5", "mV", "layout"]]
+    with pytest.raises(behaviour.BehaviourError, match="ibias of 'ibias=ten' 'ten' is not a SPICE number"):
+        behaviour.read_figures(write_values(tmp_path / "values.csv", records))
+
+
 @pytest.mark.parametrize("text, value", [("5k", 5e3), ("2p", 2e-12), ("10u", 10e-6),
                                          ("1meg", 1e6), ("1.2", 1.2), ("10uA", 10e-6)])
 def test_spice_numbers(text, value):
@@ -149,6 +203,41 @@ def fake_run(folder, include=".include cells.spice", cells="* cells\n"):
 
 def test_bench_conditions_are_read_from_the_run(tmp_path):
     assert behaviour.bench_conditions(fake_run(tmp_path)) == BENCH
+
+
+def test_bias_is_the_last_param_of_the_run(tmp_path):
+    folder = fake_run(tmp_path)
+    path = folder / "spec" / "ac" / "tt" / "run.sp"
+    lines = path.read_text().splitlines()
+    lines.insert(len(HEADER), ".param ibias=9u")
+    lines.insert(-1, ".param ibias=9u")
+    path.write_text("\n".join(lines) + "\n")
+    assert behaviour.bench_conditions(folder).bias == pytest.approx(9e-6)
+
+
+def test_bias_set_after_the_bench_wins(tmp_path):
+    folder = fake_run(tmp_path)
+    path = folder / "spec" / "ac" / "tt" / "run.sp"
+    path.write_text(path.read_text() + ".param signoff_spare0=0 ibias=11u\n")
+    assert behaviour.bench_conditions(folder).bias == pytest.approx(11e-6)
+
+
+def test_bias_without_its_param_fails(tmp_path):
+    folder = fake_run(tmp_path)
+    path = folder / "spec" / "ac" / "tt" / "run.sp"
+    text = path.read_text()
+    assert ".param ibias = 10u" in text
+    path.write_text(text.replace(".param ibias = 10u", ""))
+    with pytest.raises(behaviour.BehaviourError, match="bias is \\{ibias\\}, and the deck has no .param ibias"):
+        behaviour.bench_conditions(folder)
+
+
+def test_garbled_bias_param_fails(tmp_path):
+    folder = fake_run(tmp_path)
+    path = folder / "spec" / "ac" / "tt" / "run.sp"
+    path.write_text(path.read_text().replace(".param ibias = 10u", ".param ibias = u10"))
+    with pytest.raises(behaviour.BehaviourError, match="bias 'u10' is not a SPICE number"):
+        behaviour.bench_conditions(folder)
 
 
 def test_run_without_cells_fails(tmp_path):

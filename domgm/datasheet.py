@@ -96,12 +96,13 @@ def typical(table, name):
     return None if line is None else float(line["measured"])
 
 
-def curve_path(source, table, bench, name, file):
+def curve_path(source, table, bench, name, file, required=True):
     """Bench data of the run that measured a row at tt and the nominal bias point."""
     line = typical_line(table, name)
-    if line is None:
+    if line is None and required:
         raise DatasheetError(f"no {name} at {TYPICAL} to find the run that wrote {file}")
-    return source.runs / bench / report.run_folder(report.point_text(TYPICAL, line["bias"])) / file
+    bias = "" if line is None else line["bias"]
+    return source.runs / bench / report.run_folder(report.point_text(TYPICAL, bias)) / file
 
 
 def loop_curve(source, table):
@@ -114,7 +115,9 @@ def noise_curve(source, table):
 
 
 def step_curve(source, table):
-    return read_wrdata(curve_path(source, table, "slew", "slew_rate", "step.dat"),
+    # Nothing is checked against the step, so a run without the slew row
+    # still draws it from the run at the bench's own bias.
+    return read_wrdata(curve_path(source, table, "slew", "slew_rate", "step.dat", required=False),
                        ["input", "output"])
 
 
@@ -362,6 +365,11 @@ def corner_lines(path):
                               body)
 
 
+def words(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 def bias_lines(rows):
     """Sentences that name the bias points of the rows held at more than one."""
     groups = {}
@@ -371,7 +379,7 @@ def bias_lines(rows):
             groups.setdefault(tuple(points), []).append(row["name"])
     if not groups:
         return []
-    sentences = [f"The rows {', '.join(names)} hold at each of {', '.join(points)}."
+    sentences = [f"The rows {words(names)} hold at each of the bias points {words(points)}."
                  for points, names in groups.items()]
     sentences.append(f"The other rows are measured at the bench's own IBIAS of "
                      f"{report.BIAS_CURRENT * 1e6:g} uA.")

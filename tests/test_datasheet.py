@@ -8,7 +8,7 @@ import pandas as pd
 import pytest
 
 from domgm import datasheet, report
-from test_report import FIXTURE, RUN, edit, folded, miller
+from test_report import FACTORS, FIXTURE, RUN, edit, folded, held, miller
 
 PNG = b"\x89PNG\r\n\x1a\n"
 DC_GAIN_DB = {"miller_ota": 57.5302, "folded_ota": 19.31223}
@@ -22,17 +22,18 @@ def write_pairs(path, scale, columns):
     np.savetxt(path, pairs, fmt="% .10e")
 
 
-def write_curves(folder, cell):
+def write_curves(folder, cell, point="tt"):
     """A single-pole loop with the run's DC gain at tt, a noise density with a 1/f corner
     at 100 kHz that passes through the run's figure at 1 MHz, and a follower's step."""
     runs = folder / cell / "spec"
     frequency = np.logspace(0, 10, 1001)
     gain = 10 ** (DC_GAIN_DB[cell] / 20) / (1 + 1j * frequency / 1e5)
-    write_pairs(runs / "ac" / "tt" / "loop.dat", frequency,
+    write_pairs(runs / "ac" / point / "loop.dat", frequency,
                 [20 * np.log10(abs(gain)), np.degrees(np.angle(gain))])
 
     frequency = np.logspace(3, 8, 101)
-    write_noise(runs, frequency, NOISE_NV[cell] * 1e-9 * np.sqrt((1 + 1e5 / frequency) / 1.1))
+    write_noise(runs, frequency, NOISE_NV[cell] * 1e-9 * np.sqrt((1 + 1e5 / frequency) / 1.1),
+                point)
 
     time = np.linspace(0, 1e-6, 2001)
     stimulus = np.interp(time, [0, 100e-9, 101e-9, 500e-9, 501e-9, 1e-6], [0.2, 0.2, 0.6, 0.6, 0.2, 0.2])
@@ -40,8 +41,8 @@ def write_curves(folder, cell):
     write_pairs(runs / "slew" / "tt" / "step.dat", time, [stimulus, output])
 
 
-def write_noise(runs, frequency, density):
-    write_pairs(runs / "noise" / "tt" / "noise.dat", frequency, [density])
+def write_noise(runs, frequency, density, point="tt"):
+    write_pairs(runs / "noise" / point / "noise.dat", frequency, [density])
 
 
 @pytest.fixture
@@ -50,6 +51,16 @@ def copy(tmp_path):
     shutil.copytree(FIXTURE, folder)
     for cell in DC_GAIN_DB:
         write_curves(folder, cell)
+    return folder
+
+
+@pytest.fixture
+def held_copy(copy):
+    """The copy with the rows held at three bias points, and the curves of the 10 uA runs."""
+    folder = held(copy)
+    shutil.rmtree(folder / "miller_ota" / "spec" / "ac")
+    shutil.rmtree(folder / "miller_ota" / "spec" / "noise")
+    write_curves(folder, "miller_ota", "tt_ibias_10u")
     return folder
 
 
@@ -87,11 +98,57 @@ def test_datasheet_figures_pass_the_document_check(copy, tmp_path):
     assert len(report.figures(first)) > 0
 
 
+# ---- held rows ---------------------------------------------------------------
+def test_held_datasheet_reads_the_runs_at_10_ua(held_copy, tmp_path):
+    text = datasheet.datasheet_text(miller(held_copy), RUN, tmp_path / "doc")
+    assert ("| dc_gain | open-loop gain at 1 Hz, 2 pF parallel 5 kohm to VCM = 0.4 V | 55.29 | "
+            "57.53 | 59.49 | dB | >= 50 | met |" in text)
+    assert ("The rows dc_gain, ugb, phase_margin and noise_1mhz hold at each of the bias points "
+            "ibias=9u, ibias=10u and ibias=11u. The other rows are measured at the bench's own "
+            "IBIAS of 10 uA." in text)
+    assert "its figure at tt and 10 uA, and the least and greatest over its corners and bias" in text
+    assert "| tt | 40 | 0.3205 | mV |" in text
+    assert (tmp_path / "doc" / "datasheet_miller_ota_corners.png").read_bytes().startswith(PNG)
+
+
+def test_held_datasheet_passes_the_document_check(held_copy, tmp_path):
+    first = datasheet.datasheet_text(miller(held_copy), RUN, tmp_path / "one")
+    other = report.Run(commit="029b5b5", dirty=True, date="2026-12-22 08:00 UTC")
+    second = datasheet.datasheet_text(miller(held_copy), other, tmp_path / "two")
+    assert report.compare(first, second) == []
+
+
+def test_loop_curve_of_the_run_without_bias_point_is_not_taken(held_copy, tmp_path):
+    write_curves(held_copy, "miller_ota", "tt")
+    shutil.rmtree(held_copy / "miller_ota" / "spec" / "ac" / "tt_ibias_10u")
+    with pytest.raises(datasheet.DatasheetError, match="missing bench data .*ac/tt_ibias_10u/loop.dat"):
+        datasheet.datasheet_text(miller(held_copy), RUN, tmp_path / "doc")
+
+
+def test_noise_curve_is_checked_against_the_10_ua_figure(held_copy):
+    table = report.results(miller(held_copy))
+    found = datasheet.check_noise(datasheet.noise_curve(miller(held_copy), table), table)
+    assert found == pytest.approx(NOISE_NV["miller_ota"], rel=1e-6)
+    assert datasheet.typical(table, "noise_1mhz") == NOISE_NV["miller_ota"] * FACTORS["10u"]
+
+
+def test_curve_of_a_row_that_was_not_measured_fails(held_copy):
+    table = report.results(miller(held_copy))
+    table = table[table["row"] != "dc_gain"]
+    with pytest.raises(datasheet.DatasheetError, match="no dc_gain at tt to find the run"):
+        datasheet.loop_curve(miller(held_copy), table)
+
+
 # ---- figures ---------------------------------------------------------------
 def lines(values):
-    return pd.DataFrame([{"row": "gain", "where": corner, "corner": corner, "measured": value,
-                          "unit": "dB", "limit": ">= 1", "stretch": False, "status": "met",
-                          "reason": ""} for corner, value in values])
+    records = []
+    for value in values:
+        corner, bias, measured = value if len(value) == 3 else (value[0], "", value[1])
+        records.append({"row": "gain", "where": f"{corner} {bias}".strip(), "corner": corner,
+                        "bias": bias, "nominal": report.is_nominal(bias), "statistic": "",
+                        "measured": measured, "unit": "dB", "limit": ">= 1", "stretch": False,
+                        "status": "met", "reason": ""})
+    return pd.DataFrame(records)
 
 
 @pytest.mark.parametrize("values", [[("tt", 3.0), ("ss", 1.0), ("ff", 2.0)],
@@ -101,9 +158,37 @@ def test_least_and_greatest_in_both_orders(values):
     assert (line["minimum"], line["typical"], line["maximum"]) == (1.0, 3.0, 3.0)
 
 
+BIASED = [("tt", "ibias=9u", 2.0), ("tt", "ibias=10u", 3.0), ("tt", "ibias=11u", 4.0),
+          ("ss", "ibias=9u", 1.0), ("ss", "ibias=10u", 3.5), ("ss", "ibias=11u", 5.0)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_and_greatest_over_corners_and_bias_points_in_both_orders(order):
+    line = datasheet.summary(lines(BIASED[::order])).iloc[0]
+    assert (line["minimum"], line["typical"], line["maximum"]) == (1.0, 3.0, 5.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_typical_is_at_tt_and_10_ua_in_both_orders(order):
+    table = lines(BIASED[::order])
+    assert datasheet.typical(table, "gain") == 3.0
+    assert datasheet.typical(lines([("ss", 1.0), ("tt", 2.0)][::order]), "gain") == 2.0
+
+
+def test_typical_at_two_nominal_points_fails():
+    with pytest.raises(datasheet.DatasheetError, match="row gain has 2 lines at tt and the nominal bias"):
+        datasheet.typical(lines([("tt", "", 2.0), ("tt", "ibias=10u", 3.0)]), "gain")
+
+
 def test_one_missed_corner_misses_the_row():
     table = lines([("tt", 3.0), ("ss", 1.0)])
     table.loc[1, "status"] = "missed"
+    assert datasheet.summary(table).iloc[0]["status"] == "missed"
+
+
+def test_one_missed_bias_point_misses_the_row():
+    table = lines(BIASED)
+    table.loc[3, "status"] = "missed"
     assert datasheet.summary(table).iloc[0]["status"] == "missed"
 
 
@@ -192,7 +277,7 @@ def noise_table(copy):
 
 
 def test_noise_curve_meets_the_bench_figure(copy):
-    curve = datasheet.noise_curve(miller(copy))
+    curve = datasheet.noise_curve(miller(copy), noise_table(copy))
     found = datasheet.check_noise(curve, noise_table(copy))
     assert found == pytest.approx(NOISE_NV["miller_ota"], rel=1e-6)
 
@@ -203,7 +288,7 @@ def test_noise_curve_just_off_the_bench_figure_fails(copy, factor):
     frequency = np.logspace(3, 8, 101)
     write_noise(runs, frequency, np.full(101, NOISE_NV["miller_ota"] * 1e-9 * factor))
     with pytest.raises(datasheet.DatasheetError, match="the bench measured 6.65 nV/rtHz"):
-        datasheet.check_noise(datasheet.noise_curve(miller(copy)), noise_table(copy))
+        datasheet.check_noise(datasheet.noise_curve(miller(copy), noise_table(copy)), noise_table(copy))
 
 
 @pytest.mark.parametrize("factor", [1.009, 1 / 1.009])
@@ -211,7 +296,7 @@ def test_noise_curve_just_inside_the_bench_figure_passes(copy, factor):
     runs = copy / "miller_ota" / "spec"
     frequency = np.logspace(3, 8, 101)
     write_noise(runs, frequency, np.full(101, NOISE_NV["miller_ota"] * 1e-9 * factor))
-    datasheet.check_noise(datasheet.noise_curve(miller(copy)), noise_table(copy))
+    datasheet.check_noise(datasheet.noise_curve(miller(copy), noise_table(copy)), noise_table(copy))
 
 
 def test_noise_curve_short_of_1mhz_fails(copy):
@@ -219,16 +304,16 @@ def test_noise_curve_short_of_1mhz_fails(copy):
     frequency = np.logspace(3, 5.9, 60)
     write_noise(runs, frequency, np.full(60, NOISE_NV["miller_ota"] * 1e-9))
     with pytest.raises(datasheet.DatasheetError, match="misses 1e[+]06 Hz"):
-        datasheet.check_noise(datasheet.noise_curve(miller(copy)), noise_table(copy))
+        datasheet.check_noise(datasheet.noise_curve(miller(copy), noise_table(copy)), noise_table(copy))
 
 
 def test_missing_noise_curve_fails(copy):
     (copy / "miller_ota/spec/noise/tt/noise.dat").unlink()
     with pytest.raises(datasheet.DatasheetError, match="missing bench data .*noise.dat"):
-        datasheet.noise_curve(miller(copy))
+        datasheet.noise_curve(miller(copy), noise_table(copy))
 
 
 def test_garbled_noise_curve_fails(copy):
     (copy / "miller_ota/spec/noise/tt/noise.dat").write_text(" 1e3 7e-9\n 1e4 seven\n")
     with pytest.raises(datasheet.DatasheetError, match="noise.dat"):
-        datasheet.noise_curve(miller(copy))
+        datasheet.noise_curve(miller(copy), noise_table(copy))

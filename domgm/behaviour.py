@@ -17,7 +17,7 @@ import numpy as np
 from scipy import optimize
 
 from domgm import files, spice
-from domgm.report import ReportError, bias_current, read_values, spice_value
+from domgm.report import ReportError, bias_current, bias_settings, read_values, spice_value
 from domgm.gmid import build
 from domgm.sizing.miller import BIAS_CURRENT
 
@@ -84,6 +84,7 @@ def read_figures(values_path, corner=CORNER, rows=ROWS, current=None):
         table = read_values(values_path)
         table = table[(table["corner"] == corner) & (table["statistic"] == "")
                       & (table["sample"] == "")]
+        table = table[[set(bias_settings(bias)) <= {"ibias"} for bias in table["bias"]]]
         currents = [bias_current(bias) for bias in table["bias"]]
     except ReportError as error:
         raise BehaviourError(f"cannot read the measured figures: {error}") from None

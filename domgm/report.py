@@ -33,9 +33,9 @@ FIGURE_COLUMNS    = ("Predicted", "Schematic", "Extracted", "Minimum", "Typical"
 TEXT_COLUMNS      = ("Limit",)
 KEY_COLUMNS       = ("Row", "Corner", "Bias")
 
-# where of a values.csv line: a corner, the settings of the row's at, then a
-# mismatch sample or a statistic over the samples; a cell figure instead
-# names the bounding box that it was read from.
+# A where of values.csv holds a corner, the settings of the row's at and a
+# mismatch sample, or after a comma a statistic over the samples. A cell
+# figure names the bounding box that it was read from instead.
 WHERE       = re.compile(r"^(?P<corner>\w[\w.+-]*)(?P<bias>(?: [A-Za-z_]\w*=[^\s,=]+)*)"
                          r"(?: sample (?P<sample>[1-9]\d*))?(?:, (?P<statistic>.*))?$")
 STATISTIC   = re.compile(r"^(?:mean|sigma|sigma/mean|3sigma) of [1-9]\d* samples$")
@@ -504,16 +504,17 @@ def render_results(source, run, table, signoff, sizing, schematic_date=None):
     lines += ["## 2 Results", ""]
     against = ("the schematic's, or the extracted figure where the schematic was not "
                "simulated (named in parentheses)" if layout else "the schematic's")
-    lines += [f"Each line below holds one row of the specification at one corner. The margin "
-              f"is that of the {measured} figure, as a fraction of its limit. The prediction "
-              f"error is the predicted figure against {against}. It is a difference for "
-              f"figures in dB and degrees and relative otherwise. A blank predicted figure is "
-              f"one that the sizing does not model. Stretch rows gate nothing. The offset rows "
-              f"are the sigma of the Monte Carlo samples at each corner.", ""]
+    nominal = f"{BIAS_CURRENT * 1e6:g} uA"
+    lines += [f"Each line below holds one row of the specification at one corner and bias "
+              f"point. The margin is that of the {measured} figure, as a fraction of its "
+              f"limit. The prediction error is the predicted figure against {against}. It is "
+              f"a difference for figures in dB and degrees and relative otherwise. A blank "
+              f"predicted figure is one that the sizing does not model. Stretch rows gate "
+              f"nothing. The offset rows are the sigma of the Monte Carlo samples at each "
+              f"corner.", ""]
     lines += [f"A row that is held at several bias points has a line for each, named in the "
-              f"Bias column, and a dash there marks the bench's own IBIAS of "
-              f"{BIAS_CURRENT * 1e6:g} uA. The sizing predicts at {BIAS_CURRENT * 1e6:g} uA, "
-              f"so the other bias points carry no prediction.", ""]
+              f"Bias column, and a dash there marks the bench's own IBIAS of {nominal}. The "
+              f"sizing predicts at {nominal}, so the other bias points carry no prediction.", ""]
 
     header = ["Row", "Corner", "Bias", "Limit", "Unit", "Predicted", "Schematic"]
     header += ["Extracted"] if layout else []

@@ -139,6 +139,12 @@ def test_figures_are_read_at_the_bias_point_of_the_run(tmp_path):
     assert figures["dc_error"] == pytest.approx(0.5e-3)
 
 
+def test_figures_at_another_supply_are_left_out(tmp_path):
+    records = bias_records() + [["dc_error", "tt vdd=1.08", "0.5", "mV", "layout"]]
+    assert behaviour.read_figures(write_values(tmp_path / "values.csv", records)) == \
+        behaviour.read_figures(VALUES)
+
+
 def test_figures_missing_at_the_bias_point_of_the_run_fail(tmp_path):
     path = write_values(tmp_path / "values.csv", bias_records())
     with pytest.raises(behaviour.BehaviourError, match="no dc_error at tt and 9 uA"):

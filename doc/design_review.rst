@@ -9,7 +9,8 @@ The plan of domgm went through two reviews before design work began. The
 first had fifteen findings in three classes: ordinary operation (O), limits,
 errors and mode changes (L), and budgets (B). The second added three cases
 (R1 to R3). A third review, of the first signed-off block, added six cases
-(C1 to C6). Each row below gives the failing case in short, its severity, the
+(C1 to C6), and a fourth, of the sized op-amps and the slice, six more (E1
+to E6). Each row below gives the failing case in short, its severity, the
 fix taken, and the test or run that must cover it. The last column says
 whether that test exists in the repository now. A finding whose part is not
 built yet keeps its rule here and its item in signoff/pending.
@@ -292,3 +293,91 @@ netlist), unless a row names another run.
        finger count.
      - One device of many fingers against a direct .op within 2 %.
      - yes (tests/test_fingers.py)
+
+5 Review of the sized op-amps and the slice
+===========================================
+
+The six cases below came from a review of the sized miller_ota, folded_ota
+and the slice: a second receiver spec run through `domgm size`, an analog
+review of the benches, a study of the slice's input match, and a fault draw
+over the tool's code (seed 7321). The corrected specification (IBIAS within
+10 %, the 20 to 80 % slew row, binding rows for folded_ota) is in the locked
+limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 30 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - E1
+     - high
+     - A 2 MHz zero-IF spec with R_F of 1.5 kohm needs A0 of 50.92 dB into
+       1423 ohm, yet `domgm size` returns the default design, which gives
+       49.10 dB there at ff_hot, and exits 0.
+     - The rows derived from the spec (A0 in the TIA load, GBW, the TIA
+       errors of the spec's network) become sizing rules at every corner,
+       with the op-amp's output resistance in the TIA model.
+     - A second spec sized in the test suite, whose design must differ and
+       meet its own rows.
+     - no (the re-sizing of miller_ota over the bias range)
+   * - E2
+     - high
+     - The tia bench fixed R_src, C_BB, R_series, R_F, C_F and the 2 MHz
+       edge, so a bench rendered for another spec measured the default
+       network.
+     - `domgm size` writes the spec's network into sizing.json, and the tia
+       bench is rendered from it.
+     - tests/test_tia_bench.py: two specs whose benches differ in every
+       network value, a garbled or missing network refused, and sizing.json
+       equal however the spec path is typed.
+     - yes
+   * - E3
+     - medium
+     - The peak slope of OUT fell 50 ps into the 1 ns input edge, so the
+       figure followed the edge (43.1 V/us printed where the 20 to 80 %
+       slope is 28.0 V/us at ss_hot_rc).
+     - The slew row is the smaller 20 to 80 % slope of the two edges, and
+       the sizing predicts the same figure.
+     - SLEW_TESTS
+     - yes
+   * - E4
+     - high
+     - With IBIAS at 9 uA the extracted UGB at ss_hot_rc is 38.10 MHz, and
+       with 11 uA the phase margin at ff_cold_rc is 54.95 degrees.
+     - Every binding row except the offset holds at 9, 10 and 11 uA. Each
+       bench sets the bias with .param ibias, which the rows' bias points
+       override.
+     - The rows themselves. tests/test_bench_bias.py renders every bench
+       and refuses a literal bias current. The results tables, datasheets,
+       DC-gain check and behavioural model read every bias point
+       (tests/test_report.py, tests/test_datasheet.py, tests/test_va.py).
+     - yes for the benches and rows; the misses at 9 and 11 uA stay in
+       signoff/pending until the re-sizing
+   * - E5
+     - medium
+     - Four switches of 350 um put 1.06 pF on the RF port, and no R_series
+       meets S11 and the transimpedance at every corner with switches of
+       305 um or more.
+     - The spec's r_on stays an input, R_series is chosen for the match from
+       a model with the port capacitance at every harmonic and finite LO
+       edges, and a study prints the r_on range that meets both rows.
+     - S11 and transimpedance at every slice corner, predicted within 2 dB.
+     - no (the slice's match)
+   * - E6
+     - medium
+     - In the fault draw of seed 7321, nine changes to picks of a worst,
+       least or greatest, to the folded loop gain and bias solve, to the
+       slice prediction and to the slice FFT passed every test.
+     - Tests with unequal values in both orders at each of these picks, and
+       predictions recomputed in the tests.
+     - `make mutants` applies each of the nine planted bugs of tests/mutants
+       to a copy of the project and runs the tests that its patch names;
+       all nine fail there (tests/test_sizing_picks.py,
+       tests/test_folded_loop.py, tests/test_slice_hand.py,
+       tests/test_slicefft_start.py). It runs in `make test`.
+     - yes

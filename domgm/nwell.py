@@ -21,9 +21,10 @@ SUBCKT   = "ddnwpsub"
 PREFIX   = "nwell_"
 AGREE    = 0.01
 
-# The kit's n-well to substrate diode is the outer diode of its isolbox
-# device (subcircuit ddnwpsub, pins NWell and bn, Testfield T327). Its
-# default xd of 0 is that of a well with no buried layer beside it.
+# The kit's n-well to substrate diode is ddnwpsub (pins NWell and bn), the
+# outer diode of its isolbox device (Testfield T327). It is taken at its
+# default xd of 0, and its drawn l and w are the rectangle with the well's
+# area and perimeter.
 WELL_PIN = "nwell"
 SUB_PIN  = "bn"
 

@@ -380,6 +380,48 @@ little from the CC_A shield. The DC gain rises by 0.3 dB, because M7 no
 longer carries the surplus current that raised the output conductance. Every
 binding row still holds at every corner.
 
+### 6.5 n-well of the input pair
+
+The input pair's n-well is tied to TAIL and measures 61.82 x 23.40 um
+(1446.6 um2, 170.44 um of edge), as `layout/measure_well.py` reads it from
+the drawn GDS. Magic's extraction with the kit's technology gives the n-well
+no capacitance, because the kit leaves those values to be defined. The
+extracted netlist therefore lacks the well's junction to the substrate on
+TAIL.
+
+The kit models that junction as ddnwpsub, the outer diode of its isolbox
+device, which gives 187.4 fF at 0 V and 132.5 fF at the 0.766 V of TAIL at
+tt (27 C). Over the seven corners TAIL sits at 0.673 to 0.851 V, and the
+well at 117.4 to 136.0 fF.
+
+`make nwellcheck` stands in for the missing capacitance. It measures the
+well, places the kit's diode from TAIL to VSS in a copy of the schematic
+netlist, and runs the ac, cmrr and slew benches of the sign-off on the
+schematic at the seven corners, with and without the well. It prints every
+figure and fails when one misses the limit of its row, stretch rows
+included, or when a run gives no figure. It takes 33 s with two ngspice jobs
+(60 s of CPU).
+
+The worst figure of each row in the run of `make nwellcheck` at commit
+bde051a is listed below. The slew rate is that of the peak-slope bench of
+that commit.
+
+| Row | Limit | Without the well | With the well | Change over all points |
+|---|---|---|---|---|
+| UGB (MHz) | >= 40 | 40.37 (ss_hot_rc, 9 uA) | 40.70 (ss_hot_rc, 9 uA) | +0.8 to +1.9 % |
+| phase margin (deg) | >= 55 | 57.16 (ff_cold_rc, 11 uA) | 54.56 (ff_cold_rc, 11 uA) | -2.79 to -0.56 |
+| CMRR at 1 MHz (dB) | >= 60 | 68.28 (ss_cold) | 67.83 (ss_hot) | -1.22 to -0.22 |
+| slew rate (V/us) | >= 30 | 51.49 (ss_hot_rc) | 48.64 (ss_hot_rc) | -2.85 to -0.59 |
+
+The DC gain and the DC error do not change. The well costs up to 2.8
+degrees of phase margin, most at the fast and cold corners, and takes the
+margin at ff_cold_rc with 11 uA of bias under its limit, so the check
+fails. On the extracted netlist the same point already reads 54.97 degrees
+without the well and 52.85 degrees with the diode added on TAIL, and the
+UGB at ss_hot_rc with 9 uA reads 38.10 MHz without the well and 38.39 MHz
+with it. These extracted figures come from single runs of the ac bench at
+those corners outside the check.
+
 ## 7 Crossings
 
 Before the corners count as closed, the ac, op, noise and slew benches were

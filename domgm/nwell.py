@@ -366,6 +366,11 @@ def misses(limit, value):
             or (limit["max"] is not None and value > limit["max"]))
 
 
+def agrees(simulated, formula):
+    """The simulator's well within AGREE of the depletion formula."""
+    return math.isfinite(simulated) and abs(simulated - formula) <= AGREE * abs(formula)
+
+
 def limit_text(limit):
     parts = []
     if limit["min"] is not None:
@@ -443,7 +448,7 @@ def check(arguments):
     zero_ff = capacitance(diodes, models, 0.0) * 1e15
     tail_ff = capacitance(diodes, models, tail) * 1e15
     simulated = operating[typical]["well_ff"]
-    if abs(simulated - tail_ff) > AGREE * tail_ff:
+    if not agrees(simulated, tail_ff):
         raise WellError(f"the simulator's well reads {simulated:.2f} fF at {typical}, "
                         f"the model's formula {tail_ff:.2f} fF")
 

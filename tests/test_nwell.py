@@ -126,6 +126,34 @@ def test_devices_in_separate_wells_fail(tmp_path):
     assert "0 wells" in result.stderr
 
 
+RECTANGLE = """
+import sys
+sys.dont_write_bytecode = True
+sys.path.insert(0, %r)
+import measure_well
+print(*measure_well.rectangle(float(sys.argv[1]), float(sys.argv[2])))
+""" % str(ROOT / "layout")
+
+
+def rectangle(area, perimeter):
+    result = subprocess.run([PYTHON_EXE, "-c", RECTANGLE, str(area), str(perimeter)], capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return tuple(float(side) for side in result.stdout.split())
+
+
+def test_rectangle_of_area_and_perimeter():
+    assert rectangle(40.0, 28.0) == (pytest.approx(10.0), pytest.approx(4.0))
+    assert rectangle(16.0, 16.0) == (pytest.approx(4.0), pytest.approx(4.0))
+
+
+def test_no_rectangle_fails():
+    result = subprocess.run([PYTHON_EXE, "-c", RECTANGLE, "16.1", "16"], capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode != 0
+    assert "no rectangle" in result.stderr
+
+
 # ---- kit diode -------------------------------------------------------------
 def test_spice_numbers():
     assert nwell.evaluate("2.1u", {}) == pytest.approx(2.1e-6)
@@ -148,6 +176,13 @@ def test_kit_diode_of_the_pair_well():
     zero = 70.13e-18 * 1446.588 + 471.3008e-18 * 170.44 + 389.8354e-18 * 14.4
     assert nwell.capacitance(diodes, models, 0.0) == pytest.approx(zero, rel=1e-9)
     assert nwell.capacitance(diodes, models, 0.766) == pytest.approx(132.5e-15, rel=2e-3)
+
+
+@pytest.mark.parametrize("simulated, agreed", [
+    (101.0, True), (99.0, True), (101.01, False), (98.99, False), (float("nan"), False),
+])
+def test_simulated_well_agrees_with_the_formula(simulated, agreed):
+    assert nwell.agrees(simulated, 100.0) is agreed
 
 
 def test_missing_kit_library_fails(tmp_path):

@@ -399,11 +399,11 @@ well, places the kit's diode from TAIL to VSS in a copy of the schematic
 netlist, and runs the ac, cmrr and slew benches of the sign-off on the
 schematic at the seven corners, with and without the well. It prints every
 figure and fails when one misses the limit of its row, stretch rows
-included, or when a run gives no figure. It takes 33 s with two ngspice jobs
-(60 s of CPU).
+included, or when a run gives no figure. It takes about 35 s with two ngspice jobs
+(about 65 s of CPU).
 
 The worst figure of each row in the run of `make nwellcheck` at commit
-bde051a is listed below. The slew rate is that of the peak-slope bench of
+f57cd07 is listed below. The slew rate is that of the peak-slope bench of
 that commit.
 
 | Row | Limit | Without the well | With the well | Change over all points |

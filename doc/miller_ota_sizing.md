@@ -419,8 +419,9 @@ margin at ff_cold_rc with 11 uA of bias under its limit, so the check
 fails. On the extracted netlist the same point already reads 54.97 degrees
 without the well and 52.85 degrees with the diode added on TAIL, and the
 UGB at ss_hot_rc with 9 uA reads 38.10 MHz without the well and 38.39 MHz
-with it. These extracted figures come from single runs of the ac bench at
-those corners outside the check.
+with it. The extracted slew rate at ss_hot_rc falls from 43.11 to 42.58
+V/us. These extracted figures come from single runs of the ac and slew
+benches at those corners outside the check.
 
 ## 7 Crossings
 

@@ -399,8 +399,8 @@ well, places the kit's diode from TAIL to VSS in a copy of the schematic
 netlist, and runs the ac, cmrr and slew benches of the sign-off on the
 schematic at the seven corners, with and without the well. It prints every
 figure and fails when one misses the limit of its row, stretch rows
-included, or when a run gives no figure. It takes about 35 s with two ngspice jobs
-(about 65 s of CPU).
+included, or when a run gives no figure. It takes about 35 s with two
+ngspice jobs (about 65 s of CPU).
 
 The worst figure of each row in the run of `make nwellcheck` at commit
 f57cd07 is listed below. The slew rate is that of the peak-slope bench of
@@ -414,7 +414,7 @@ that commit.
 | slew rate (V/us) | >= 30 | 51.49 (ss_hot_rc) | 48.64 (ss_hot_rc) | -2.85 to -0.59 |
 
 The DC gain and the DC error do not change. The well costs up to 2.8
-degrees of phase margin, most at the fast and cold corners, and takes the
+degrees of phase margin, most at the cold corners, and takes the
 margin at ff_cold_rc with 11 uA of bias under its limit, so the check
 fails. On the extracted netlist the same point already reads 54.97 degrees
 without the well and 52.85 degrees with the diode added on TAIL, and the

@@ -156,6 +156,7 @@ signoff: tables size netlist layout views gaincheck
 	$(MAKE) --no-print-directory slicecheck || status=1; \
 	$(MAKE) --no-print-directory docscheck || status=1; \
 	$(MAKE) --no-print-directory vacheck || status=1; \
+	$(MAKE) --no-print-directory nwellcheck || status=1; \
 	exit $$status
 
 # ---- tests -----------------------------------------------------------------

@@ -20,6 +20,7 @@ KIT_LIB  = "ihp-sg13g2/libs.tech/ngspice/models/diodes.lib"
 SUBCKT   = "ddnwpsub"
 PREFIX   = "nwell_"
 AGREE    = 0.01
+PENDING_PREFIX = "domgm:miss:nwell."
 
 # The kit's n-well to substrate diode is ddnwpsub (pins NWell and bn), the
 # outer diode of its isolbox device (Testfield T327). It is taken at its
@@ -472,7 +473,7 @@ def check(arguments):
             if misses(limit, before):
                 status = "missed without the well"
             if status != "met":
-                failed.append(f"{name} at {where}")
+                failed.append((name, where))
             lines.append(f"{name:<14} {where:<22} {limit_text(limit):>9} {before:>10.4g} {after:>10.4g} "
                          f"{after - before:>+9.3g}  {status}")
             records.append({"row": name, "where": where, "unit": limit["unit"], "without": before,
@@ -490,11 +491,41 @@ def check(arguments):
                "operating": operating, "figures": records, "failed": failed}
     (out / "nwell.json").write_text(json.dumps(summary, indent=2) + "\n")
     print("\n".join(lines))
-    if failed:
-        print(f"nwellcheck: {len(failed)} figures miss their limit: {'; '.join(failed)}", file=sys.stderr)
+    if not failed:
+        print("nwellcheck: every figure meets its limit with the well")
+        return 0
+
+    listed = listed_rows(Path(arguments.pending)) if arguments.pending else set()
+    known, open_misses = split_misses(failed, listed)
+    if known:
+        print(f"nwellcheck: listed in signoff/pending: {'; '.join(known)}")
+    if open_misses:
+        print(f"nwellcheck: {len(open_misses)} figures miss their limit: {'; '.join(open_misses)}",
+              file=sys.stderr)
         return 1
-    print("nwellcheck: every figure meets its limit with the well")
     return 0
+
+
+def split_misses(failed, listed):
+    """Misses whose row is listed in the pending list, and the others."""
+    known = [f"{name} at {where}" for name, where in failed if name in listed]
+    open_misses = [f"{name} at {where}" for name, where in failed if name not in listed]
+    return known, open_misses
+
+
+def listed_rows(path):
+    """Rows whose misses with the well stand in the pending list as domgm:miss:nwell.ROW."""
+    if not path.is_file():
+        raise WellError(f"missing pending list {path}")
+    rows = set()
+    for line in path.read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        if key.startswith(PENDING_PREFIX):
+            row = key[len(PENDING_PREFIX):]
+            if not re.fullmatch(r"[a-z0-9_]+", row):
+                raise WellError(f"{path}: garbled pending key {key}")
+            rows.add(row)
+    return rows
 
 
 def main(argv=None):
@@ -506,6 +537,7 @@ def main(argv=None):
     parser.add_argument("--substrate", default="VSS")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/nwell")
+    parser.add_argument("--pending", help="pending list whose domgm:miss:nwell.ROW rows are excused")
     arguments = parser.parse_args(argv)
     try:
         return check(arguments)

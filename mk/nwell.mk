@@ -14,4 +14,4 @@ nwellcheck: build/gds/$(CELL).gds build/netlist/$(CELL).spice layout/measure_wel
 	@mkdir -p build/nwell
 	$(PYTHON_EXE) layout/measure_well.py build/gds/$(CELL).gds $(CELL) $(NWELL_DEVICES) --json build/nwell/well.json
 	$(PYTHON) -m domgm.nwell signoff/$(CELL).toml $(NWELL_BENCHES) --well build/nwell/well.json \
-	  --net TAIL --substrate VSS --jobs $(NWELL_JOBS) --out build/nwell
+	  --net TAIL --substrate VSS --jobs $(NWELL_JOBS) --out build/nwell --pending signoff/pending

@@ -357,3 +357,34 @@ def test_check_without_well_figures_fails(tmp_path, capsys):
                          "--well", str(tmp_path / "absent.json"), "--out", str(tmp_path / "out")])
     assert status == 2
     assert "well figures" in capsys.readouterr().err
+
+
+# ---- pending misses --------------------------------------------------------
+def test_pending_rows_are_read(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("miller_ota:spec:ugb   9 uA miss\n"
+                       "domgm:miss:nwell.phase_margin  54.56 deg at ff_cold_rc ibias=11u\n"
+                       "\n"
+                       "domgm:miss:nwell_other  not a row of the check\n")
+    assert nwell.listed_rows(pending) == {"phase_margin"}
+
+
+def test_garbled_pending_key_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("domgm:miss:nwell.Phase-Margin  garbled\n")
+    with pytest.raises(nwell.WellError, match="garbled"):
+        nwell.listed_rows(pending)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(nwell.WellError, match="missing pending"):
+        nwell.listed_rows(tmp_path / "absent")
+
+
+def test_only_listed_rows_are_excused():
+    failed = [("phase_margin", "ff_cold_rc ibias=11u"), ("slew_rate", "ss_hot_rc")]
+    known, open_misses = nwell.split_misses(failed, {"phase_margin"})
+    assert known == ["phase_margin at ff_cold_rc ibias=11u"]
+    assert open_misses == ["slew_rate at ss_hot_rc"]
+    known, open_misses = nwell.split_misses(failed, set())
+    assert not known and len(open_misses) == 2

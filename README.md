@@ -49,7 +49,7 @@ same from the work tree.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages when one is missing, builds the tables, sizes both op-amps and the mixer and TIA slice, netlists their schematics, draws the layout of miller_ota, runs the DC-gain prediction check, runs `signoff run` on signoff/miller_ota.toml, signoff/folded_ota.toml and signoff/tia_slice.toml, then `make slicecheck`, `make docscheck` and `make vacheck` on those runs |
+| `make` | installs the Python packages when one is missing, builds the tables, sizes both op-amps and the mixer and TIA slice, netlists their schematics, draws the layout of miller_ota, runs the DC-gain prediction check, runs `signoff run` on signoff/miller_ota.toml, signoff/folded_ota.toml and signoff/tia_slice.toml, then `make slicecheck`, `make docscheck`, `make vacheck` and `make nwellcheck` on those runs |
 | `make test` | builds the tables and sizes (both reused when up to date), runs the pytest suite, `make mutants` and the layout check, and prints signoff/pending |
 | `make mutants` | applies each planted bug of tests/mutants to a copy of the project and runs the tests its patch names, which must fail there; fails when one passes, when a patch does not apply, or when those tests fail on the product itself; about 25 cpu-seconds |
 | `domgm spec specs/halow_zif4.yaml` | checks a receiver spec, prints its baseband numbers and the derived op-amp specification, and writes build/spec/halow_zif4.json; the binding rows come from signoff/miller_ota.limits.toml of the work tree, or from the file given with `--limits` |
@@ -61,6 +61,7 @@ same from the work tree.
 | `make docscheck` | rebuilds the four documents into build/docs and fails when a figure differs from the committed copy by more than 1 %, or 0.1 dB for a figure in dB |
 | `python3 -m domgm.behaviour write --run build/signoff/miller_ota` | writes va/miller_ota.va, the behavioural Verilog-A model, with its parameters fitted at tt to the extracted netlist of that run |
 | `make vacheck` | compiles va/miller_ota.va with OpenVAF and holds the model's DC gain, UGB, phase margin and noise at 1 MHz to the extracted netlist's at tt (1 dB, 10 %, 5 degrees, 10 %) |
+| `make nwellcheck` | stands in for the n-well capacitance that the extraction leaves out: measures the input pair's n-well in the miller_ota GDS (layout/measure_well.py), then runs the ac, cmrr and slew benches on the schematic at every corner and bias point without and with the kit's n-well diode ddnwpsub on TAIL, and fails when a figure with the well misses its limit, unless its row is listed in signoff/pending as domgm:miss:nwell.ROW |
 | `python3 -m domgm.render SIZING OUT_DIR` | renders the schematic, symbol and benches of the cell that SIZING names (miller_ota, folded_ota or tia_slice) from templates/ into OUT_DIR; `make render` does so for design/CELL/ of every cell |
 | `python3 -m domgm.switch specs/halow_zif4.yaml --out build/switch` | reads r_on W and the drain capacitance of the mixer switch from the gm/ID tables at the slice's corners, sizes the switch to the spec's r_on at typical, and writes switch_table.csv and switch.json |
 | `python3 -m domgm.slice size specs/halow_zif4.yaml --switch build/switch/switch.json --opamp design/miller_ota/sizing.json --out FILE` | writes the slice's sizing.json: the switch, R_series, R_F, C_BB and C_F as kit devices, the bench settings, and the predicted S11 and transimpedance at every corner |

@@ -448,8 +448,10 @@ def datasheet_text(source, run, folder):
         "noise":   "The density is the noise at OUT over the open-loop gain from INN to "
                    "OUT, with the loop closed for DC only, under the bench's load. The dot "
                    "is the figure of the row noise_1mhz.",
-        "step":    "The input is stepped between 0.2 and 0.6 V. The slew rate is the smaller "
-                   "of the rising and falling peak slopes of OUT.",
+        "step":    "The input is stepped between 0.2 and 0.6 V, each edge from its own "
+                   "operating point. The slew rate is the smaller of the rising and falling "
+                   "20 to 80 % slopes of OUT, 0.24 V over the time between the 0.28 V and "
+                   "0.52 V crossings.",
         "corners": ("Each binding row is drawn against corner, with its limit dashed."
                     if any(not row.get("stretch", False) for row in shown) else
                     f"{cell} carries stretch rows only, so every row measured at each corner "

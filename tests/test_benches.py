@@ -12,6 +12,8 @@ from pathlib import Path
 import pytest
 import scipy.optimize
 
+from domgm.sizing import miller
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "design" / "miller_ota" / "benches"
 CASES = ROOT / "tests" / "cases"
@@ -294,13 +296,38 @@ def test_cmrr(tmp_path, target):
 
 
 # ---- slew ------------------------------------------------------------------
-@pytest.mark.parametrize("rise, fall", [(20, 50), (50, 25), (29, 31), (31, 29)])
+# slew_ota.sp slews at exactly its set rates, each to within 3 mV of the end
+@pytest.mark.parametrize("rise, fall", [(20, 50), (50, 25), (29.5, 45), (45, 29.5), (30.5, 45), (45, 30.5)])
 def test_slew_takes_slower_edge(tmp_path, rise, fall):
     params = {"ota_rise_vus": rise, "ota_fall_vus": fall}
     figures = run_bench("slew", CASES / "slew_ota.sp", tmp_path, params)
 
-    assert figures["sr_vus"] == pytest.approx(min(rise, fall), rel=0.02)
+    assert figures["sr_vus"] == pytest.approx(min(rise, fall), rel=0.005)
     assert (figures["sr_vus"] >= row("slew_rate")["min"]) == (min(rise, fall) >= 30)
+
+
+def single_pole_slope_vus(gbw, a0=LINEAR["ota_a0"]):
+    """0.24 V over tau ln 4, tau = 1/(2 pi gbw (1 + 1/a0)) in the follower."""
+    tau = a0 / ((1 + a0) * 2 * math.pi * gbw)
+    return 0.24 / (tau * math.log(4)) / 1e6
+
+
+# GBW of 27.1, 28.0 and 46.0 MHz: 29.5, 30.5 and 50 V/us
+@pytest.mark.parametrize("slope", [29.5, 30.5, 50])
+def test_slew_of_a_single_pole(tmp_path, slope):
+    gbw = scipy.optimize.brentq(lambda value: single_pole_slope_vus(value) - slope, 1e6, 1e9)
+    figures = run_bench("slew", CASES / "linear_ota.sp", tmp_path, linear(ota_gbw=gbw))
+
+    assert figures["sr_vus"] == pytest.approx(slope, rel=0.02)
+    assert (figures["sr_vus"] >= row("slew_rate")["min"]) == (slope >= 30)
+
+
+# The model's slew then single-pole settling, on a cell that does exactly that
+@pytest.mark.parametrize("slew, gbw", [(40, 40e6), (60, 30e6), (25, 80e6)])
+def test_slew_then_settling(tmp_path, slew, gbw):
+    figures = run_bench("slew", CASES / "slew_pole_ota.sp", tmp_path, {"ota_slew_vus": slew, "ota_gbw": gbw})
+
+    assert figures["sr_vus"] == pytest.approx(miller.follower_slope(slew * 1e6, gbw) / 1e6, rel=0.02)
 
 
 # ---- tia -------------------------------------------------------------------
@@ -371,8 +398,17 @@ def test_truncated_deck_fails(tmp_path):
         run_bench("ac", CASES / "three_pole_pm60.sp", tmp_path, deck=deck)
 
 
-def test_slew_without_second_edge_fails(tmp_path):
-    deck = (BENCHES / "slew.sp").read_text().replace("tran 0.05n 1u", "tran 0.05n 400n")
+def test_slew_without_falling_run_fails(tmp_path):
+    deck = (BENCHES / "slew.sp").read_text()
+    head, _, tail = deck.rpartition("tran 0.2n 70n")
+    deck = head + "tran 0.2n 10n" + tail
 
     with pytest.raises(BenchError):
         run_bench("slew", CASES / "slew_ota.sp", tmp_path, {"ota_rise_vus": 20, "ota_fall_vus": 50}, deck=deck)
+
+
+# 3 V/us reaches 0.28 V but not 0.52 V within the run; 0.5 V/us reaches neither
+@pytest.mark.parametrize("rise, fall", [(3, 50), (50, 3), (0.5, 50), (50, 0.5)])
+def test_slew_with_a_crossing_missing_fails(tmp_path, rise, fall):
+    with pytest.raises(BenchError):
+        run_bench("slew", CASES / "slew_ota.sp", tmp_path, {"ota_rise_vus": rise, "ota_fall_vus": fall})

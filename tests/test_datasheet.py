@@ -34,9 +34,11 @@ def write_curves(folder, cell):
     frequency = np.logspace(3, 8, 101)
     write_noise(runs, frequency, NOISE_NV[cell] * 1e-9 * np.sqrt((1 + 1e5 / frequency) / 1.1))
 
-    time = np.linspace(0, 1e-6, 2001)
-    stimulus = np.interp(time, [0, 100e-9, 101e-9, 500e-9, 501e-9, 1e-6], [0.2, 0.2, 0.6, 0.6, 0.2, 0.2])
-    output = 0.2 + 0.4 * np.clip((time - 100e-9) / 10e-9, 0, 1) * (time < 500e-9)
+    # the rising run, then the falling run appended 80 ns on, as the bench writes them
+    run = np.linspace(0, 70e-9, 351)
+    time = np.concatenate([run, run + 80e-9])
+    stimulus = np.interp(time, [0, 10e-9, 11e-9, 90e-9, 91e-9, 150e-9], [0.2, 0.2, 0.6, 0.6, 0.2, 0.2])
+    output = 0.2 + 0.4 * (np.clip((time - 10e-9) / 10e-9, 0, 1) - np.clip((time - 90e-9) / 10e-9, 0, 1))
     write_pairs(runs / "slew" / "tt" / "step.dat", time, [stimulus, output])
 
 

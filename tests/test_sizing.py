@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------------
 import json
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
+import scipy.optimize
 
 from domgm import cli, netlist
 from domgm.sizing import gaincheck, limits, miller, run, search
@@ -85,6 +87,48 @@ def test_no_crossing_is_not_a_number():
     loops = np.array([np.full(len(search.FREQUENCIES), 10.0 + 0j)])
     _, unity, margin = miller.crossings(search.FREQUENCIES, loops)
     assert math.isnan(unity[0]) and math.isnan(margin[0])
+
+
+# ---- follower's slope ------------------------------------------------------
+def test_slope_by_hand():
+    # 50 V/us and 50 MHz: tau = 3.1831 ns and the knee at 0.15915 V of error.
+    # Slewing from 0.32 V to the knee takes 3.2169 ns, settling from the knee
+    # to 0.08 V tau ln(1.98944) = 2.1896 ns, so 0.24 V over 5.4065 ns.
+    assert miller.follower_slope(50e6, 50e6) / 1e6 == pytest.approx(44.391, rel=1e-4)
+
+
+@pytest.mark.parametrize("unity", [20e6, 30e6, 60e6])
+def test_slope_of_a_single_pole(unity):
+    tau = 1 / (2 * math.pi * unity)
+    assert miller.follower_slope(1e12, unity) == pytest.approx(0.24 / (tau * math.log(4)), rel=1e-9)
+
+
+def test_slope_of_pure_slew():
+    assert miller.follower_slope(35e6, 1e12) == pytest.approx(35e6, rel=1e-9)
+
+
+# The knee at 0.2 and 0.8 of the step, where the model changes its form
+@pytest.mark.parametrize("knee", [0.08, 0.32])
+def test_slope_is_continuous_past_each_knee(knee):
+    slew = 40e6
+    below, above = (miller.follower_slope(slew, slew / (2 * math.pi * knee * factor))
+                    for factor in (0.999, 1.001))
+    assert below == pytest.approx(above, rel=5e-3)
+    assert below != above
+
+
+def test_slopes_keep_their_order():
+    slopes = miller.follower_slope([50e6, 50e6, 20e6], [20e6, 80e6, 80e6])
+    assert list(slopes) == [miller.follower_slope(50e6, 20e6), miller.follower_slope(50e6, 80e6),
+                            miller.follower_slope(20e6, 80e6)]
+    assert slopes[0] < slopes[1] and slopes[2] < slopes[1]
+
+
+@pytest.mark.parametrize("slew, unity", [(0.0, 50e6), (-40e6, 50e6), (40e6, float("nan")),
+                                         (float("inf"), 50e6), (40e6, 0.0), ([40e6, 30e6], [50e6, -1.0])])
+def test_slope_of_garbled_inputs_fails(slew, unity):
+    with pytest.raises(miller.ModelError):
+        miller.follower_slope(slew, unity)
 
 
 # ---- limits ----------------------------------------------------------------
@@ -182,6 +226,40 @@ def test_search_takes_the_better_design_in_either_order(context, order):
     best, results = search.search(context, jobs=1, candidates=[SMALL[index] for index in order])
     assert best.key() == max(result.key() for result in results)
     assert (best.design.pair_fingers, best.design.tail_fingers) == (64, 24)
+
+
+class SinglePole:
+    """A bias whose loop is one pole at a set unity-gain frequency, whatever Rz and Cc."""
+
+    def __init__(self, unity):
+        self.unity = unity
+
+    def loop_gains(self, rz_values, cc_values, frequencies):
+        return np.array([single_pole(1e4, self.unity, frequencies) for _ in cc_values])
+
+
+def unity_for_slope(slope_vus, slew):
+    return scipy.optimize.brentq(lambda unity: miller.follower_slope(slew, unity) - slope_vus * 1e6, 1e6, 1e10)
+
+
+# 100 uA into 2 pF slews at 50 V/us; each corner's unity sets its slope
+@pytest.mark.parametrize("slowest, met", [(29.5, False), (30.5, True)])
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slew_is_met_only_at_every_pairing(slowest, met, order):
+    keys = [("tt", 27, "typ"), ("ss", 85, "wcs")]
+    slopes = [(slowest, 40.0)[index] for index in order]
+    rows = {"ugb": {"min": 40}, "phase_margin": {"min": 55}, "slew_rate": {"min": 30}}
+    context = SimpleNamespace(
+        rows=rows,
+        pairings=[SimpleNamespace(process=process, temperature=temperature, res=section, cap=section)
+                  for process, temperature, section in keys],
+        rz_values={(section, temperature): np.full(len(search.RZ_LENGTHS), 1e3) for _, temperature, section in keys},
+        cc_values={(section, temperature): np.full(len(search.CC_SIDES), 2e-12) for _, temperature, section in keys})
+    bases = {(process, temperature): SinglePole(unity_for_slope(slope, 50e6))
+             for (process, temperature, _), slope in zip(keys, slopes)}
+
+    _, (_, _, slew_met) = search.choose_compensation(bases, context, [(0, 0)], 100e-6)
+    assert bool(slew_met) == met
 
 
 def test_headroom_rule_refuses_a_starved_tail(context):

@@ -243,8 +243,11 @@ def predict(design, op, capacitances=None):
     gain_db, unity, margin = crossings(FREQUENCIES, loop_gain(circuit, FREQUENCIES)[None, :])
     if math.isnan(unity[0]):
         raise ModelError(f"{op.corner.name}: the loop gain never falls through unity")
+    # With the tail steered to one side, the output gets at most the smaller
+    # of the tail and the folding sink's current, in either direction.
+    slew = min(op.currents["M5"], op.currents["M3"]) / LOAD_CAPACITANCE
     return prediction(circuit, op, (gain_db, unity, margin), input_noise(circuit, design, op, NOISE_FREQUENCY),
-                      op.currents["M5"] / LOAD_CAPACITANCE)
+                      slew)
 
 
 def tia_error(design, op, tia, frequency, capacitances=None):

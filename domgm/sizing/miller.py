@@ -292,6 +292,26 @@ def rejection(circuit, source, frequency):
     return -20 * math.log10(abs(response["OUT"][0]))
 
 
+# ---- step response ---------------------------------------------------------
+STEP = 0.4
+
+
+def follower_slope(slew, unity, step=STEP):
+    """20 to 80 % slope (V/s) of the follower's step, slewing at slew (V/s) and settling at unity (Hz).
+
+    The output slews until its error has fallen to slew x tau, where the
+    linear response of time constant tau = 1/(2 pi unity) is as fast, and
+    then settles exponentially. Arrays are taken element by element.
+    """
+    slew, unity = np.asarray(slew, dtype=float), np.asarray(unity, dtype=float)
+    if not (np.all(np.isfinite(slew)) and np.all(slew > 0) and np.all(np.isfinite(unity)) and np.all(unity > 0)):
+        raise ModelError("the follower's slope needs a positive, finite slew rate and unity-gain frequency")
+    tau = 1 / (2 * np.pi * unity)
+    knee = np.clip(slew * tau, 0.2 * step, 0.8 * step)
+    duration = (0.8 * step - knee) / slew + tau * np.log(knee / (0.2 * step))
+    return 0.6 * step / duration
+
+
 # ---- predictions -----------------------------------------------------------
 @dataclass
 class Prediction:
@@ -332,7 +352,7 @@ def prediction(circuit, op, loop, noise, slew):
         idd_ua=op.supply_current * 1e6,
         psrr_1mhz_db=rejection(circuit, "Vvdd", RIPPLE_FREQUENCY),
         psrr_vss_1mhz_db=rejection(circuit, "Vvss", RIPPLE_FREQUENCY),
-        sr_vus=slew / 1e6,
+        sr_vus=float(follower_slope(slew, unity[0])) / 1e6,
         dc_error_mv=abs(op.voltages["OUT"] - VCM) * 1e3,
         headroom_mv=min(op.headroom().values()) * 1e3,
         tail_v=op.voltages["TAIL"],

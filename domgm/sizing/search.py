@@ -185,24 +185,28 @@ def choose_compensation(bases, context, combos, tail):
     for pairing in context.pairings:
         rz.append(context.rz_values[(pairing.res, pairing.temperature)][lengths])
         cc.append(context.cc_values[(pairing.cap, pairing.temperature)][sides])
-    unity, margin = [], []
+    unity, margin, capacitance = [], [], []
     for key, base in bases.items():
         picked = [index for index, pairing in enumerate(context.pairings)
                   if (pairing.process, pairing.temperature) == key]
-        loops = base.loop_gains(np.concatenate([rz[index] for index in picked]),
-                                np.concatenate([cc[index] for index in picked]), FREQUENCIES)
+        picked_cc = np.concatenate([cc[index] for index in picked])
+        loops = base.loop_gains(np.concatenate([rz[index] for index in picked]), picked_cc, FREQUENCIES)
         _, f_unity, f_margin = miller.crossings(FREQUENCIES, loops)
         unity.append(f_unity.reshape(len(picked), len(combos)))
         margin.append(f_margin.reshape(len(picked), len(combos)))
-    unity, margin = np.concatenate(unity), np.concatenate(margin)
+        capacitance.append(picked_cc.reshape(len(picked), len(combos)))
+    unity, margin, capacitance = np.concatenate(unity), np.concatenate(margin), np.concatenate(capacitance)
     ugb_margin = np.where(np.isnan(unity), -np.inf, (unity / 1e6 - rows["ugb"]["min"]) / rows["ugb"]["min"])
     pm_margin = np.where(np.isnan(margin), -np.inf,
                          (margin - rows["phase_margin"]["min"]) / rows["phase_margin"]["min"])
     worst_ugb = ugb_margin.min(axis=0)
     worst_pm = pm_margin.min(axis=0)
 
-    slowest = context.cc_values[("wcs", max(t for _, t in context.cc_values))][sides]
-    slew_met = tail / slowest / 1e6 >= rows["slew_rate"]["min"]
+    # The smallest tail current of any corner is taken at every pairing, and
+    # a pairing whose loop never crosses unity counts as no slope.
+    crossed = ~np.isnan(unity)
+    slope = np.where(crossed, miller.follower_slope(tail / capacitance, np.where(crossed, unity, 1.0)), 0.0)
+    slew_met = slope.min(axis=0) / 1e6 >= rows["slew_rate"]["min"]
     ac = np.minimum(worst_ugb, worst_pm)
     order = np.lexsort((-np.arange(len(combos)), ac, slew_met))
     best = int(order[-1])

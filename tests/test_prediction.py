@@ -64,3 +64,18 @@ def test_gbw_and_noise_within_one_and_a_half(cells, tmp_path, cell, corner):
     assert predicted["ugb_mhz"] == pytest.approx(ac["ugb_mhz"], rel=0.1)
     assert predicted["pm_deg"] == pytest.approx(ac["pm_deg"], abs=5.0)
     assert predicted["en_1mhz_nv"] == pytest.approx(noise["en_1mhz_nv"], rel=0.1)
+
+
+# ---- slew ------------------------------------------------------------------
+# The sizing's slope puts the whole tail current into Cc, while part of it
+# charges TAIL's own capacitance, which follows OUT on the rising edge. The
+# case is kept as a listed miss until the prediction holds that share.
+@pytest.mark.xfail(reason="domgm:miss:slew_prediction", strict=True)
+@pytest.mark.parametrize("cell", CELLS)
+def test_slew_prediction_within_one_and_a_half(cells, tmp_path, cell):
+    predicted = json.loads((ROOT / "design" / cell / "sizing.json").read_text())["predicted"]["tt"]
+    decks = ROOT / "design" / cell / "benches"
+    slew = run_bench("slew", cells[cell], tmp_path, corner=CORNERS["tt"],
+                     deck=(decks / "slew.sp").read_text())
+    print(cell, predicted["sr_vus"], slew["sr_vus"])
+    assert gaincheck.factor_failures({"sr_vus": predicted["sr_vus"]}, {"sr_vus": slew["sr_vus"]}) == []

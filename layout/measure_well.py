@@ -14,12 +14,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from check_layout import InputError, read_layout
+
 LAYER_NAME    = "NWell.drawing"
 INSTANCE_NAME = 61
-
-
-class InputError(Exception):
-    pass
 
 
 # ---- kit layer map ---------------------------------------------------------
@@ -50,21 +48,6 @@ def read_layer(path, name=LAYER_NAME):
 
 
 # ---- well ------------------------------------------------------------------
-def read_cell(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"missing GDS {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise InputError(f"cannot read {path}: {error}")
-    cell = layout.cell(name)
-    if cell is None:
-        raise InputError(f"{path} holds no cell {name}")
-    return layout, cell
-
-
 def device_boxes(cell, devices):
     boxes = {}
     for instance in cell.each_inst():
@@ -123,7 +106,7 @@ def main(argv=None):
 
     try:
         layer = read_layer(arguments.layers or default_layer_map())
-        layout, cell = read_cell(arguments.gds, arguments.cell)
+        layout, cell = read_layout(Path(arguments.gds), arguments.cell)
         well = measure(layout, cell, layer, arguments.devices)
         sides = rectangle(well["area_um2"], well["perimeter_um"])
         well["length_um"], well["width_um"] = (round(side, 6) for side in sides)

@@ -101,12 +101,15 @@ schematic because it has no layout yet, in the CI run of commit 7b0df9c.
 The prediction errors are within 1 % on DC gain, UGB, noise and supply
 current, and the phase margin reads 1.7 to 2.1 degrees high. The rows met on
 the schematic besides are VDD rejection (48.8 to 55.0 dB), VSS rejection (59.5
-to 62.3 dB), CMRR (70.7 to 74.3 dB), slew rate (52.5 to 57.0 V/us), DC error
-(0.35 to 0.55 mV) and offset sigma (0.51 to 0.53 mV over 40 samples, 0.60 to
-0.64 mV predicted). The slew rate is predicted as the tail current into the 2 pF
-load and reads 2.1 to 2.3 times the bench's peak slope, because the model
-leaves out the load resistor and the limits of the mirror, so that figure is
-held only to its bench.
+to 62.3 dB), CMRR (70.7 to 74.3 dB), slew rate (37.9 to 44.6 V/us, the 20 to
+80 % slope), DC error (0.35 to 0.55 mV) and offset sigma (0.51 to 0.53 mV over
+40 samples, 0.60 to 0.64 mV predicted). The slew rate is predicted as the 20
+to 80 % slope of the follower, slewing at the smaller of the tail and sink
+currents into the 2 pF load and then settling at the UGB. It reads 1.6 to 1.7
+times the bench (67.5 against 41.2 V/us at tt), because the model leaves out
+the load resistor and the capacitance of the folding nodes, so that figure is
+held only to its bench (domgm:miss:slew_prediction in signoff/pending). The
+slew figures are those of the schematic sign-off run of commit b133b61.
 
 ## 4 Beside the Miller op-amp
 

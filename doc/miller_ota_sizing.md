@@ -72,7 +72,10 @@ margin from Tian's loop probe at INN, noise at 1 MHz from each device's sid
 and sfl and from the resistors, supply current from the bias, VDD and VSS
 rejection of the follower, the TIA error from the network of `domgm spec`
 around the op-amp, and offset sigma from the Pelgrom coefficients of the pair
-and the load. The slew rate is predicted as the tail current over Cc.
+and the load. The slew rate is predicted as the 20 to 80 % slope of the
+follower's 0.4 V step: OUT slews at the tail current over Cc until its error
+falls to that rate times the closed-loop time constant 1/(2 pi UGB), and then
+settles exponentially.
 
 ### 2.3 Search
 
@@ -223,6 +226,40 @@ and schematic figures in parentheses.
 | TIA error at 2 MHz (dB) | <= 1.0 | 0.270 (0.271) | 0.254 (0.253) | 0.325 (0.329) | 0.219 (0.217) | 0.276 (0.280) | 0.222 (0.220) | 0.317 (0.322) |
 | area (um2) | <= 15000 | 10387 | | | | | | |
 
+### 3.1 Bias range and the 20 to 80 % slew rate
+
+IBIAS is specified as 10 uA within 10 %, and every binding row except the
+offset holds at 9, 10 and 11 uA. The table below gives the worst extracted
+figure of each binding row at each bias point over the seven corners, from
+the sign-off run of commit b133b61. The generated results table of
+miller_ota lists every corner and bias point. The sizing searched at 10 uA
+only, so the UGB misses at 9 uA and the phase margin at 11 uA, each at one
+corner (both listed in signoff/pending).
+
+| Row | Limit | 9 uA | 10 uA | 11 uA |
+|---|---|---|---|---|
+| DC gain (dB) | >= 50 | 55.91 (ff_hot) | 56.12 (ff_hot) | 56.27 (ff_hot) |
+| UGB (MHz) | >= 40 | 38.10 (ss_hot_rc) | 42.10 (ss_hot_rc) | 46.21 (ss_hot_rc) |
+| phase margin (deg) | >= 55 | 58.93 (ff_hot) | 58.97 (ff_cold_rc) | 54.94 (ff_cold_rc) |
+| noise (nV/sqrt(Hz)) | <= 10 | 8.15 (ss_hot) | 7.87 (ss_hot) | 7.63 (ss_hot) |
+| supply current (uA) | <= 800 | 621.1 (ff_cold) | 689.4 (ff_cold) | 757.6 (ff_cold) |
+
+The slew row is the smaller of the rising and falling 20 to 80 % slopes of
+OUT (0.24 V over the time between the 0.28 V and 0.52 V crossings), which
+replaced the peak slope of the table above. Its figures from the same run
+are listed below beside the schematic and the sizing's prediction.
+
+| Source | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_cold_rc | ss_hot_rc |
+|---|---|---|---|---|---|---|---|
+| predicted | 51.25 | 49.20 | 44.04 | 59.92 | 48.90 | 61.02 | 42.10 |
+| schematic | 33.55 | 36.27 | 29.62 | 38.50 | 32.17 | 40.53 | 28.40 |
+| extracted | 33.35 | 36.38 | 29.26 | 38.63 | 31.76 | 40.64 | 28.06 |
+
+The prediction reads 1.4 to 1.6 times the bench. On the rising edge TAIL
+follows OUT, and its own capacitance takes part of the tail current, so Cc
+carries 85 to 98 uA of the 119 uA at tt. The row misses 30 V/us at ss_hot
+and ss_hot_rc.
+
 ## 4 Second estimates of the bench figures
 
 Each bench figure that the tightened specification introduced is held once
@@ -233,7 +270,7 @@ The figures below are those of that test on the committed sizing.
 |---|---|---|
 | phase margin | 71.78 degrees, follower loop probe | 71.76 degrees from the open-loop bench with the measured 0.549 pF of INN added to OUT (75.88 degrees without it) |
 | VSS rejection | 39.14 dB | 40.21 dB from 20 log10 of 1 + gm1/(j omega Cc) + (1/R_L + j omega C_L - gm1)/gm6 at the same operating point |
-| slew rate | 64.32 V/us, peak slope | 54.86 V/us from the tail current (119.2 uA) over Cc (2.172 pF) |
+| slew rate | 33.55 V/us, 20 to 80 % slope | 51.2 V/us from the slew-then-settle model of section 2.2, with the tail current over Cc and the bench's UGB; the bench is held within a factor of 2, and on a linear single-pole follower within 2 % of 0.24 V over 1.386 tau |
 
 Above the dominant pole Cc ties the gate of M6 to OUT, so M6 acts as a diode
 to VSS, and the follower passes VSS ripple divided only by about
@@ -241,8 +278,10 @@ gm1/(2 pi f Cc).
 
 ## 5 Targets and shortfalls
 
-Every binding row holds after extraction at all seven corners and in the
-Monte Carlo. The sizing aimed for 10 % margin after extraction on each. DC
+At the nominal 10 uA every binding row holds after extraction at all seven
+corners and in the Monte Carlo. Over the specified bias range the UGB at
+ss_hot_rc with 9 uA and the phase margin at ff_cold_rc with 11 uA miss
+(section 3.1), and the sizing over that range is the next step. The sizing aimed for 10 % margin after extraction on each. DC
 gain (55.85 dB against 55), noise (7.83 against 9 nV/sqrt(Hz)), supply current
 (708.1 against 720 uA) and offset sigma (0.322 against 2.25 mV) reach it. The
 UGB reaches 42.1 MHz at ss_hot_rc against 44 MHz, 4.3 % short, and the phase
@@ -403,25 +442,25 @@ included, or when a run gives no figure. It takes about 35 s with two
 ngspice jobs (about 65 s of CPU).
 
 The worst figure of each row in the run of `make nwellcheck` at commit
-f57cd07 is listed below. The slew rate is that of the peak-slope bench of
-that commit.
+408044a, with the 20 to 80 % slew bench, is listed below.
 
 | Row | Limit | Without the well | With the well | Change over all points |
 |---|---|---|---|---|
 | UGB (MHz) | >= 40 | 40.37 (ss_hot_rc, 9 uA) | 40.70 (ss_hot_rc, 9 uA) | +0.8 to +1.9 % |
 | phase margin (deg) | >= 55 | 57.16 (ff_cold_rc, 11 uA) | 54.56 (ff_cold_rc, 11 uA) | -2.79 to -0.56 |
 | CMRR at 1 MHz (dB) | >= 60 | 68.28 (ss_cold) | 67.83 (ss_hot) | -1.22 to -0.22 |
-| slew rate (V/us) | >= 30 | 51.49 (ss_hot_rc) | 48.64 (ss_hot_rc) | -2.85 to -0.59 |
+| slew rate (V/us) | >= 30 | 28.40 (ss_hot_rc) | 29.09 (ss_hot_rc) | +0.69 to +2.00 |
 
 The DC gain and the DC error do not change. The well costs up to 2.8
 degrees of phase margin, most at the cold corners, and takes the
-margin at ff_cold_rc with 11 uA of bias under its limit, so the check
-fails. On the extracted netlist the same point already reads 54.97 degrees
+margin at ff_cold_rc with 11 uA of bias under its limit. The slew rate
+misses at ss_hot and ss_hot_rc with and without the well. Both misses are
+listed in signoff/pending, which the check reads, so it passes with them
+printed. On the extracted netlist the same point already reads 54.97 degrees
 without the well and 52.85 degrees with the diode added on TAIL, and the
 UGB at ss_hot_rc with 9 uA reads 38.10 MHz without the well and 38.39 MHz
-with it. The extracted slew rate at ss_hot_rc falls from 43.11 to 42.58
-V/us. These extracted figures come from single runs of the ac and slew
-benches at those corners outside the check.
+with it. These extracted figures come from single runs of the ac bench at
+those corners outside the check.
 
 ## 7 Crossings
 

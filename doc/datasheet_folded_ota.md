@@ -2,7 +2,7 @@
 
 folded_ota is a PMOS-input folded cascode, the single-stage rival of miller_ota on the same ports and bench conditions. The pair folds into NMOS sinks under NMOS cascodes, and a wide-swing PMOS cascode mirror turns the two branches into the single-ended output. The 10 uA drawn from IBIAS sets the tail source and three bias branches for the cascode gates.
 
-Every figure of this datasheet was measured by `signoff run signoff/folded_ota.toml` on the schematic, because the cell has no layout yet. The run was made in the work tree at commit 5f6d2fe, and its report is dated 2026-12-22 02:04 UTC. signoff 1.6c gave the verdict OPEN.
+Every figure of this datasheet was measured by `signoff run signoff/folded_ota.toml` on the schematic, because the cell has no layout yet. The run was made in the work tree at commit 117d150, and its report is dated 2026-12-22 18:19 UTC. signoff 1.6c gave the verdict OPEN.
 
 ## 1 Circuit
 
@@ -56,25 +56,27 @@ The figures hold at the corners below. The offset is measured on 40 mismatch sam
 | ff_cold_rc | ff | 1.2 | -40 | wcs | bcs |
 | ss_hot_rc | ss | 1.2 | 85 | bcs | wcs |
 
+The rows ugb, phase_margin, noise_1mhz and supply_current hold at each of the bias points ibias=9u, ibias=10u and ibias=11u. The other rows are measured at the bench's own IBIAS of 10 uA.
+
 ## 4 Figures
 
-The table below gives each row of the specification with its figure at tt and the least and greatest over its corners. The offset row is the sigma of the Monte Carlo samples. Stretch rows gate nothing.
+The table below gives each row of the specification with its figure at tt and 10 uA, and the least and greatest over its corners and bias points. The offset row is the sigma of the Monte Carlo samples. Stretch rows gate nothing.
 
 | Row | Conditions | Minimum | Typical | Maximum | Unit | Limit | Status |
 |---|---|---|---|---|---|---|---|
 | dc_gain | open-loop gain at 1 Hz, 2 pF parallel 5 kohm to VCM = 0.4 V | 18.03 | 19.31 | 21.00 | dB | >= 50 | missed (stretch) |
-| ugb | unity-gain frequency of the open-loop gain | 65.06 | 72.72 | 83.43 | MHz | >= 40 | met (stretch) |
-| phase_margin | phase margin of the loop gain of the unity-gain follower with its load, broken by a loop probe at INN | 61.48 | 63.82 | 65.76 | deg | >= 55 | met (stretch) |
-| noise_1mhz | input-referred voltage noise density at 1 MHz | 5.786 | 7.181 | 8.413 | nV/rtHz | <= 10 | met (stretch) |
-| supply_current | current of the VDD source, bias current included | 322.4 | 357.9 | 390.0 | uA | <= 800 | met (stretch) |
-| offset_sigma | input offset of the unity-gain follower at VCM, 40 fixed-seed mismatch samples at each corner, sigma of 40 samples | 0.5081 | 0.5196 | 0.5345 | mV | <= 2.5 | met (stretch) |
+| ugb | unity-gain frequency of the open-loop gain | 60.50 | 72.72 | 88.64 | MHz | >= 40 | met |
+| phase_margin | phase margin of the loop gain of the unity-gain follower with its load, broken by a loop probe at INN | 61.07 | 63.82 | 66.59 | deg | >= 55 | met |
+| noise_1mhz | input-referred voltage noise density at 1 MHz | 5.683 | 7.181 | 8.631 | nV/rtHz | <= 10 | met |
+| supply_current | current of the VDD source, bias current included | 289.1 | 357.9 | 428.4 | uA | <= 800 | met |
+| offset_sigma | input offset of the unity-gain follower at VCM, 40 fixed-seed mismatch samples at each corner, sigma of 40 samples | 0.5081 | 0.5196 | 0.5345 | mV | <= 2.5 | met |
 | psrr_1mhz | supply rejection from VDD at 1 MHz | 48.75 | 51.41 | 54.99 | dB | >= 40 | met (stretch) |
 | psrr_vss_1mhz | supply rejection from VSS at 1 MHz | 59.54 | 60.93 | 62.34 | dB | >= 40 | met (stretch) |
-| cmrr_1mhz | common-mode rejection at 1 MHz | 70.72 | 72.54 | 74.34 | dB | >= 60 | met (stretch) |
-| slew_rate | smaller of the rising and falling peak slopes of OUT, unity-gain follower, input stepped between 0.2 and 0.6 V | 52.52 | 54.45 | 57.04 | V/us | >= 30 | met (stretch) |
+| cmrr_1mhz | common-mode rejection at 1 MHz | 70.72 | 72.54 | 74.33 | dB | >= 60 | met (stretch) |
+| slew_rate | smaller of the rising and falling 20 to 80 % slopes of OUT (0.24 V over the time between the 0.28 V and 0.52 V crossings), unity-gain follower, input stepped between 0.2 and 0.6 V | 37.93 | 41.21 | 44.59 | V/us | >= 30 | met (stretch) |
 | dc_error | distance of the open-loop bench's output from VCM, which makes its figures valid | 0.3516 | 0.4471 | 0.5493 | mV | <= 5 | met (stretch) |
-| tia_error_dc | transimpedance error of the default TIA network at DC | 11.59 | 14.03 | 16.41 | dB | <= 0.1 | missed (stretch) |
-| tia_error_edge | transimpedance error of the default TIA network at the 2 MHz channel edge | 11.92 | 13.05 | 13.72 | dB | <= 1 | missed (stretch) |
+| tia_error_dc | transimpedance error of the default TIA network at DC | 11.59 | 14.02 | 16.40 | dB | <= 0.1 | missed (stretch) |
+| tia_error_edge | transimpedance error of the default TIA network at the 2 MHz channel edge | 11.94 | 13.08 | 13.76 | dB | <= 1 | missed (stretch) |
 
 The row area was not measured, since folded_ota has no layout yet.
 
@@ -92,7 +94,7 @@ At tt the samples have a mean of 0.535 mV.
 
 ## 5 Plots
 
-The curves were written by the benches at tt in the same sign-off run, and the histogram holds the values that the offset bench printed for each sample.
+The curves were written by the benches at tt and 10 uA in the same sign-off run, and the histogram holds the values that the offset bench printed for each sample.
 
 ### 5.1 Loop gain and phase of the unity-gain follower
 
@@ -108,13 +110,13 @@ The density is the noise at OUT over the open-loop gain from INN to OUT, with th
 
 ### 5.3 Step response of the slew bench
 
-The input is stepped between 0.2 and 0.6 V. The slew rate is the smaller of the rising and falling peak slopes of OUT.
+The input is stepped between 0.2 and 0.6 V, each edge from its own operating point. The slew rate is the smaller of the rising and falling 20 to 80 % slopes of OUT, 0.24 V over the time between the 0.28 V and 0.52 V crossings.
 
 ![folded_ota step response of the slew bench](datasheet_folded_ota_step.png)
 
 ### 5.4 Figures against corner
 
-folded_ota carries stretch rows only, so every row measured at each corner is drawn, with its limit dashed.
+Each binding row is drawn against corner, a line for each bias point, with its limit dashed.
 
 ![folded_ota figures against corner](datasheet_folded_ota_corners.png)
 

@@ -2,7 +2,7 @@
 
 miller_ota is the two-stage Miller op-amp of the receiver's baseband TIA. A PMOS input pair at VCM = 0.4 V drives an NMOS mirror load, and an NMOS common-source stage with a PMOS current source drives OUT. Cc in series with Rz compensates the loop from the first stage's output to OUT. A PMOS reference diode takes the 10 uA drawn from IBIAS and sets the tail and output sources by finger count.
 
-Every figure of this datasheet was measured by `signoff run signoff/miller_ota.toml` on the extracted layout (RC). The run was made in the work tree at commit 5f6d2fe, and its report is dated 2026-12-22 02:04 UTC. signoff 1.6c gave the verdict PASS.
+Every figure of this datasheet was measured by `signoff run signoff/miller_ota.toml` on the extracted layout (RC). The run was made in the work tree at commit 117d150, and its report is dated 2026-12-22 18:19 UTC. signoff 1.6c gave the verdict OPEN.
 
 ## 1 Circuit
 
@@ -48,26 +48,28 @@ The figures hold at the corners below. The offset is measured on 40 mismatch sam
 | ff_cold_rc | ff | 1.2 | -40 | wcs | bcs |
 | ss_hot_rc | ss | 1.2 | 85 | bcs | wcs |
 
+The rows dc_gain, ugb, phase_margin, noise_1mhz and supply_current hold at each of the bias points ibias=9u, ibias=10u and ibias=11u. The other rows are measured at the bench's own IBIAS of 10 uA.
+
 ## 4 Figures
 
-The table below gives each row of the specification with its figure at tt and the least and greatest over its corners. The offset row is the sigma of the Monte Carlo samples. Stretch rows gate nothing.
+The table below gives each row of the specification with its figure at tt and 10 uA, and the least and greatest over its corners and bias points. The offset row is the sigma of the Monte Carlo samples. Stretch rows gate nothing.
 
 | Row | Conditions | Minimum | Typical | Maximum | Unit | Limit | Status |
 |---|---|---|---|---|---|---|---|
-| dc_gain | open-loop gain at 1 Hz, 2 pF parallel 5 kohm to VCM = 0.4 V | 56.12 | 57.84 | 59.55 | dB | >= 50 | met |
-| ugb | unity-gain frequency of the open-loop gain | 42.10 | 58.99 | 96.68 | MHz | >= 40 | met |
-| phase_margin | phase margin of the loop gain of the unity-gain follower with its load, broken by a loop probe at INN | 58.97 | 67.16 | 69.82 | deg | >= 55 | met |
-| noise_1mhz | input-referred voltage noise density at 1 MHz | 5.342 | 6.690 | 7.870 | nV/rtHz | <= 10 | met |
-| supply_current | current of the VDD source, bias current included | 683.5 | 686.2 | 689.4 | uA | <= 800 | met |
+| dc_gain | open-loop gain at 1 Hz, 2 pF parallel 5 kohm to VCM = 0.4 V | 55.91 | 57.84 | 59.62 | dB | >= 50 | met |
+| ugb | unity-gain frequency of the open-loop gain | 38.10 | 58.98 | 109.9 | MHz | >= 40 | missed |
+| phase_margin | phase margin of the loop gain of the unity-gain follower with its load, broken by a loop probe at INN | 54.97 | 67.16 | 70.37 | deg | >= 55 | missed |
+| noise_1mhz | input-referred voltage noise density at 1 MHz | 5.196 | 6.690 | 8.154 | nV/rtHz | <= 10 | met |
+| supply_current | current of the VDD source, bias current included | 615.7 | 686.2 | 757.6 | uA | <= 800 | met |
 | offset_sigma | input offset of the unity-gain follower at VCM, 40 fixed-seed mismatch samples at each corner, sigma of 40 samples | 0.2994 | 0.3005 | 0.3009 | mV | <= 2.5 | met |
-| psrr_1mhz | supply rejection from VDD at 1 MHz | 75.09 | 77.94 | 81.26 | dB | >= 40 | met (stretch) |
+| psrr_1mhz | supply rejection from VDD at 1 MHz | 75.09 | 77.93 | 81.25 | dB | >= 40 | met (stretch) |
 | psrr_vss_1mhz | supply rejection from VSS at 1 MHz | 36.82 | 38.96 | 41.63 | dB | >= 40 | missed (stretch) |
 | cmrr_1mhz | common-mode rejection at 1 MHz | 67.80 | 71.36 | 74.64 | dB | >= 60 | met (stretch) |
-| slew_rate | smaller of the rising and falling peak slopes of OUT, unity-gain follower, input stepped between 0.2 and 0.6 V | 43.11 | 55.31 | 71.20 | V/us | >= 30 | met (stretch) |
+| slew_rate | smaller of the rising and falling 20 to 80 % slopes of OUT (0.24 V over the time between the 0.28 V and 0.52 V crossings), unity-gain follower, input stepped between 0.2 and 0.6 V | 28.06 | 33.35 | 40.63 | V/us | >= 30 | missed (stretch) |
 | area | drawn area of the cell |  | 12043 |  | um2 | <= 15000 | met (stretch) |
 | dc_error | distance of the open-loop bench's output from VCM, which makes its figures valid | 0.2194 | 0.3898 | 0.5507 | mV | <= 5 | met (stretch) |
-| tia_error_dc | transimpedance error of the default TIA network at DC | 0.08913 | 0.1138 | 0.1437 | dB | <= 0.1 | missed (stretch) |
-| tia_error_edge | transimpedance error of the default TIA network at the 2 MHz channel edge | 0.2123 | 0.2629 | 0.3168 | dB | <= 1 | met (stretch) |
+| tia_error_dc | transimpedance error of the default TIA network at DC | 0.08909 | 0.1137 | 0.1437 | dB | <= 0.1 | missed (stretch) |
+| tia_error_edge | transimpedance error of the default TIA network at the 2 MHz channel edge | 0.2121 | 0.2627 | 0.3167 | dB | <= 1 | met (stretch) |
 
 The sigma of the offset samples at each corner is given below.
 
@@ -83,7 +85,7 @@ At tt the samples have a mean of 0.450 mV.
 
 ## 5 Plots
 
-The curves were written by the benches at tt in the same sign-off run, and the histogram holds the values that the offset bench printed for each sample.
+The curves were written by the benches at tt and 10 uA in the same sign-off run, and the histogram holds the values that the offset bench printed for each sample.
 
 ### 5.1 Loop gain and phase of the unity-gain follower
 
@@ -99,13 +101,13 @@ The density is the noise at OUT over the open-loop gain from INN to OUT, with th
 
 ### 5.3 Step response of the slew bench
 
-The input is stepped between 0.2 and 0.6 V. The slew rate is the smaller of the rising and falling peak slopes of OUT.
+The input is stepped between 0.2 and 0.6 V, each edge from its own operating point. The slew rate is the smaller of the rising and falling 20 to 80 % slopes of OUT, 0.24 V over the time between the 0.28 V and 0.52 V crossings.
 
 ![miller_ota step response of the slew bench](datasheet_miller_ota_step.png)
 
 ### 5.4 Figures against corner
 
-Each binding row is drawn against corner, with its limit dashed.
+Each binding row is drawn against corner, a line for each bias point, with its limit dashed.
 
 ![miller_ota figures against corner](datasheet_miller_ota_corners.png)
 

@@ -109,7 +109,7 @@ currents into the 2 pF load and then settling at the UGB. It reads 1.6 to 1.7
 times the bench (67.5 against 41.2 V/us at tt), because the model leaves out
 the load resistor and the capacitance of the folding nodes, so that figure is
 held only to its bench (domgm:miss:slew_prediction in signoff/pending). The
-slew figures are those of the schematic sign-off run of commit b133b61.
+slew figures are those of the schematic sign-off run of commit 117d150.
 
 ## 4 Beside the Miller op-amp
 

@@ -231,7 +231,7 @@ and schematic figures in parentheses.
 IBIAS is specified as 10 uA within 10 %, and every binding row except the
 offset holds at 9, 10 and 11 uA. The table below gives the worst extracted
 figure of each binding row at each bias point over the seven corners, from
-the sign-off run of commit b133b61. The generated results table of
+the sign-off run of commit 117d150. The generated results table of
 miller_ota lists every corner and bias point. The sizing searched at 10 uA
 only, so the UGB misses at 9 uA and the phase margin at 11 uA, each at one
 corner (both listed in signoff/pending).
@@ -240,7 +240,7 @@ corner (both listed in signoff/pending).
 |---|---|---|---|---|
 | DC gain (dB) | >= 50 | 55.91 (ff_hot) | 56.12 (ff_hot) | 56.27 (ff_hot) |
 | UGB (MHz) | >= 40 | 38.10 (ss_hot_rc) | 42.10 (ss_hot_rc) | 46.21 (ss_hot_rc) |
-| phase margin (deg) | >= 55 | 58.93 (ff_hot) | 58.97 (ff_cold_rc) | 54.94 (ff_cold_rc) |
+| phase margin (deg) | >= 55 | 58.94 (ff_hot) | 59.00 (ff_cold_rc) | 54.97 (ff_cold_rc) |
 | noise (nV/sqrt(Hz)) | <= 10 | 8.15 (ss_hot) | 7.87 (ss_hot) | 7.63 (ss_hot) |
 | supply current (uA) | <= 800 | 621.1 (ff_cold) | 689.4 (ff_cold) | 757.6 (ff_cold) |
 
@@ -253,7 +253,7 @@ are listed below beside the schematic and the sizing's prediction.
 |---|---|---|---|---|---|---|---|
 | predicted | 51.25 | 49.20 | 44.04 | 59.92 | 48.90 | 61.02 | 42.10 |
 | schematic | 33.55 | 36.27 | 29.62 | 38.50 | 32.17 | 40.53 | 28.40 |
-| extracted | 33.35 | 36.38 | 29.26 | 38.63 | 31.76 | 40.64 | 28.06 |
+| extracted | 33.35 | 36.37 | 29.26 | 38.63 | 31.75 | 40.63 | 28.06 |
 
 The prediction reads 1.4 to 1.6 times the bench. On the rising edge TAIL
 follows OUT, and its own capacitance takes part of the tail current, so Cc
@@ -442,7 +442,7 @@ included, or when a run gives no figure. It takes about 35 s with two
 ngspice jobs (about 65 s of CPU).
 
 The worst figure of each row in the run of `make nwellcheck` at commit
-408044a, with the 20 to 80 % slew bench, is listed below.
+117d150, with the 20 to 80 % slew bench, is listed below.
 
 | Row | Limit | Without the well | With the well | Change over all points |
 |---|---|---|---|---|

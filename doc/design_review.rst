@@ -343,7 +343,15 @@ limits.
        slope is 28.0 V/us at ss_hot_rc).
      - The slew row is the smaller 20 to 80 % slope of the two edges, and
        the sizing predicts the same figure.
-     - SLEW_TESTS
+     - tests/test_benches.py: the bench on a linear single-pole follower
+       within 2 % of 0.24 V over 1.386 tau, on unequal edges in both orders
+       and just past 30 V/us, and refused when a crossing or the falling run
+       is missing. tests/test_sizing.py: the predicted slope against a hand
+       calculation and both limits. tests/test_bench_circuit.py: 33.55 V/us
+       at tt on the schematic within a factor of 2 of the prediction; the
+       prediction reads 1.53 times the bench there
+       (domgm:miss:slew_prediction). The row misses at ss_hot and ss_hot_rc
+       (28.06 V/us extracted, sign-off run of commit 117d150).
      - yes
    * - E4
      - high

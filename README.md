@@ -65,7 +65,7 @@ same from the work tree.
 | `python3 -m domgm.render SIZING OUT_DIR` | renders the schematic, symbol and benches of the cell that SIZING names (miller_ota, folded_ota or tia_slice) from templates/ into OUT_DIR; `make render` does so for design/CELL/ of every cell |
 | `python3 -m domgm.switch specs/halow_zif4.yaml --out build/switch` | reads r_on W and the drain capacitance of the mixer switch from the gm/ID tables at the slice's corners, sizes the switch to the spec's r_on at typical, and writes switch_table.csv and switch.json |
 | `python3 -m domgm.slice size specs/halow_zif4.yaml --switch build/switch/switch.json --opamp design/miller_ota/sizing.json --out FILE` | writes the slice's sizing.json: the switch, R_series, R_F, C_BB and C_F as kit devices, the bench settings, and the predicted S11 and transimpedance at every corner |
-| `make crossings` | outside CI: runs the ac, op, noise and slew benches of miller_ota (extracted and schematic) and folded_ota (schematic) at the 65 crossings of domgm.crossings through `signoff sim`, and writes doc/crossings_CELL.csv and doc/crossings_CELL.md; about an hour on 8 cores |
+| `make crossings` | outside CI: runs the ac, op, noise and slew benches of miller_ota (extracted and schematic) and folded_ota (schematic) at the 65 crossings of domgm.crossings through `signoff sim`, and writes doc/crossings_CELL.csv and doc/crossings_CELL.md; about an hour on 8 cores when last run (commit 9ca569a, before the bias points and the windowed slew bench); its committed documents are those of that run |
 | `make slicecheck` | holds the slice's predicted S11 at tt to the simulated one of the last sign-off run within 2 dB; a miss listed in signoff/pending as domgm:miss:slice_s11 is printed and passes |
 | `python3 -m domgm.slicefft FILE --lo F --rf F --window T` | the slice bench's post script: S11 and transimpedance from the FFT of the RF port's voltage and current and of OUT0 - OUT180 |
 
@@ -112,3 +112,38 @@ listed in signoff/pending, which CI prints at the end of every run.
 | specs/ | receiver specs (YAML) |
 | lef/ | committed LEF of miller_ota |
 | tests/ | pytest; cases/ own inputs, fixtures/ files from elsewhere, faults/ planted bugs of signoff, mutants/ planted bugs of the code with the tests that must catch them |
+
+## 5 CI time
+
+.ci/run must stay within 100 cpu-minutes (user plus system) on an idle
+machine, so that a machine of two cores ends within 60 minutes. The table
+below gives each stage's cpu time, measured once on this machine (8 cores)
+for commit 117d150, the tables and sizing in a fresh clone with an empty
+cache, and the sign-off parts by `signoff run ... --only spec`.
+
+| Stage | cpu-minutes |
+|---|---|
+| Python packages through pip, when missing | 0.6 |
+| gm/ID tables, empty cache (`make tables`) | 14.5 |
+| sizing of the three cells (`make size`) | 24.3 |
+| netlists, layout and views | 0.1 |
+| DC-gain check (`make gaincheck`) | 0.3 |
+| sign-off of miller_ota, specification rows over 7 corners, 3 bias points and 200 offset samples | 19.2 |
+| sign-off of miller_ota, faults, DRC, LVS and extraction | 9.5 |
+| sign-off of folded_ota, schematic only | 2.3 |
+| sign-off of tia_slice, one 3 us transient at tt | 6.1 |
+| `make slicecheck`, `make vacheck`, `make nwellcheck` | 0.9 |
+| `make docscheck` with its schematic run | 1.0 |
+| pytest | 3.0 |
+| `make mutants` and `make layoutcheck` | 0.3 |
+| total | 82.1 |
+
+The extracted netlist of miller_ota has about 5000 nodes, and its runs
+cost the most. Every bench but the noise bench uses ngspice's KLU solver,
+which gives the same figures within 0.06 % at less than half the cost (the
+ac bench 7.8 s against 17.2 s at tt). The slew bench runs each edge for 70 ns
+at 0.2 ns steps from its own operating point, and costs 9.8 s a corner after
+extraction, where the peak-slope bench of 1 us at 50 ps steps took 404 s.
+The faults' part is the difference of the whole run (28.7 cpu-minutes) and
+its specification part. Run alone with `--only faults`, it takes 23.9,
+because it first runs the product's rows that the faults are judged against.

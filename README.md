@@ -147,3 +147,8 @@ extraction, where the peak-slope bench of 1 us at 50 ps steps took 404 s.
 The faults' part is the difference of the whole run (28.7 cpu-minutes) and
 its specification part. Run alone with `--only faults`, it takes 23.9,
 because it first runs the product's rows that the faults are judged against.
+
+Limited to two cores (`taskset -c 6,7`), with an empty HOME and the
+packages already installed, .ci/run of commit 86f1626 took 44 minutes 9
+seconds of wall time and 75.7 cpu-minutes (72.9 user, 2.8 system), and
+exited 0.

@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from domgm.report import ReportError, read_values
+from domgm.report import SUFFIXES, ReportError, read_values
 
 ROOT     = Path(__file__).resolve().parents[1]
 KIT_LIB  = "ihp-sg13g2/libs.tech/ngspice/models/diodes.lib"
@@ -29,8 +29,6 @@ PENDING_PREFIX = "domgm:miss:nwell."
 WELL_PIN = "nwell"
 SUB_PIN  = "bn"
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-            "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER   = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[tgkmunpf])?(?![\w.])",
                       re.IGNORECASE)
 FIGURE   = re.compile(r"^(\w+) (\S+): (.*)$")
@@ -48,7 +46,7 @@ def evaluate(text, names):
     def number(match):
         value = float(match.group(1) + (match.group(2) or ""))
         if match.group(3):
-            value *= SUFFIXES[match.group(3).lower()]
+            value *= 10.0 ** SUFFIXES[match.group(3).lower()]
         return repr(value)
 
     expression = NUMBER.sub(number, text)

@@ -143,11 +143,15 @@ def test_values_without_a_row_fail(tmp_path):
         tia_slice.check(SIZING, path)
 
 
-def test_garbled_values_fail(tmp_path):
+@pytest.mark.parametrize("lines, message", [
+    ("s11,tt,minus nine,dB,schematic\n", "s11 at tt: cannot parse 'minus nine'"),
+    ("s11,tt ibias=9u,-9.3,dB,schematic\n", "no single s11 at tt"),
+    ("s11,tt ibias=,-9.3,dB,schematic\n", "cannot parse where 'tt ibias='"),
+])
+def test_garbled_or_misplaced_s11_fails(tmp_path, lines, message):
     path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\ns11,tt,minus nine,dB,schematic\n"
-                    "transimpedance,tt,50,dBohm,schematic\n")
-    with pytest.raises(tia_slice.SliceError, match="s11 at tt: cannot parse 'minus nine'"):
+    path.write_text("row,where,value,unit,netlist\n" + lines + "transimpedance,tt,50,dBohm,schematic\n")
+    with pytest.raises(tia_slice.SliceError, match=message):
         tia_slice.check(SIZING, path)
 
 
@@ -158,22 +162,6 @@ def test_figures_at_another_bias_point_are_left_out(tmp_path):
                     f"s11,tt ibias=10u,{predicted_s11()},dB,schematic\n"
                     "transimpedance,tt,50,dBohm,schematic\n")
     assert tia_slice.check(SIZING, path) is True
-
-
-def test_figures_only_at_another_bias_point_fail(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\ns11,tt ibias=9u,-9.3,dB,schematic\n"
-                    "transimpedance,tt,50,dBohm,schematic\n")
-    with pytest.raises(tia_slice.SliceError, match="no single s11 at tt"):
-        tia_slice.check(SIZING, path)
-
-
-def test_garbled_where_fails(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\ns11,tt ibias=,-9.3,dB,schematic\n"
-                    "transimpedance,tt,50,dBohm,schematic\n")
-    with pytest.raises(tia_slice.SliceError, match="cannot parse where 'tt ibias='"):
-        tia_slice.check(SIZING, path)
 
 
 def test_command_exit_codes(tmp_path, capsys):

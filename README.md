@@ -59,7 +59,7 @@ same from the work tree.
 | `domgm datasheet CELL` | writes doc/datasheet_CELL.md and its PNG plots from the same run: circuit, ports, conditions, figures over corners and Monte Carlo, loop gain, noise density, step response and the offset histogram |
 | `make docs` | runs the schematic benches of miller_ota (`make schematicsim`), then the report and datasheet of both cells into doc/ |
 | `make docscheck` | rebuilds the four documents into build/docs and fails when a figure differs from the committed copy by more than 1 %, or 0.1 dB for a figure in dB |
-| `python3 -m domgm.behaviour write --run build/signoff/miller_ota` | writes va/miller_ota.va, the behavioural Verilog-A model, with its parameters fitted at tt to the extracted netlist of that run |
+| `python3 -m domgm.behaviour write --run build/signoff/miller_ota` | writes va/miller_ota.va, the behavioural Verilog-A model, with its parameters fitted at tt to the extracted netlist of that run. The model has no slew limit, so large steps settle faster than on the cell; use the cell itself where slewing matters. |
 | `make vacheck` | compiles va/miller_ota.va with OpenVAF and holds the model's DC gain, UGB, phase margin and noise at 1 MHz to the extracted netlist's at tt (1 dB, 10 %, 5 degrees, 10 %) |
 | `make nwellcheck` | stands in for the n-well capacitance that the extraction leaves out: measures the input pair's n-well in the miller_ota GDS (layout/measure_well.py), then runs the ac, cmrr and slew benches on the schematic at every corner and bias point without and with the kit's n-well diode ddnwpsub on TAIL, and fails when a figure with the well misses its limit, unless its row is listed in signoff/pending as domgm:miss:nwell.ROW |
 | `python3 -m domgm.render SIZING OUT_DIR` | renders the schematic, symbol and benches of the cell that SIZING names (miller_ota, folded_ota or tia_slice) from templates/ into OUT_DIR; `make render` does so for design/CELL/ of every cell |

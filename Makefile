@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 
 .PHONY: all install install-test netlist layout views signoff test pytest pending clean spec
 
-all: install signoff
+all: signoff
 
 # ---- Python packages -------------------------------------------------------
 # The project and its dependencies are installed through pip only when one
@@ -146,9 +146,11 @@ include $(wildcard mk/*.mk)
 
 # ---- sign-off --------------------------------------------------------------
 # Both cells are signed off even when the first fails, so one run reports both.
+# The planted bug sin_not_squared of signoff/miller_ota.toml runs pytest, so
+# the sign-off installs the test packages first.
 # The results tables, datasheets and the behavioural model are then held to
 # the figures of these runs, each check running whatever the others gave.
-signoff: tables size netlist layout views gaincheck
+signoff: install-test tables size netlist layout views gaincheck
 	@status=0; \
 	signoff run signoff/$(CELL).toml || status=1; \
 	signoff run signoff/$(RIVAL).toml || status=1; \

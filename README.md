@@ -34,12 +34,13 @@ make        # main job on the default spec specs/halow_zif4.yaml
 make test   # the tests
 ```
 
-`make` installs the project and its Python packages through pip when one of
-them is missing, builds the gm/ID tables, sizes the three cells, draws the
-layout and signs the cells off. `make test` installs pytest when it is
-missing and runs the tests. .ci/run checks the machine's tools and calls
-exactly these two commands. Only a run of `signoff` whose last line is
-SIGNOFF PASS is signed off.
+`make` installs the project and its Python packages, pytest included (one
+planted bug of the sign-off runs a test), through pip when one of them is
+missing, builds the gm/ID tables, sizes the three cells, draws the layout and
+signs the cells off. `make test` installs the same when missing and runs the
+tests. .ci/run checks the machine's tools and calls exactly these two
+commands. Only a run of `signoff` whose last line is SIGNOFF PASS is signed
+off.
 
 ## 2 Commands
 
@@ -49,7 +50,7 @@ same from the work tree.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages when one is missing, builds the tables, sizes both op-amps and the mixer and TIA slice, netlists their schematics, draws the layout of miller_ota, runs the DC-gain prediction check, runs `signoff run` on signoff/miller_ota.toml, signoff/folded_ota.toml and signoff/tia_slice.toml, then `make slicecheck`, `make docscheck`, `make vacheck` and `make nwellcheck` on those runs |
+| `make` | installs the Python packages and pytest when one is missing, builds the tables, sizes both op-amps and the mixer and TIA slice, netlists their schematics, draws the layout of miller_ota, runs the DC-gain prediction check, runs `signoff run` on signoff/miller_ota.toml, signoff/folded_ota.toml and signoff/tia_slice.toml, then `make slicecheck`, `make docscheck`, `make vacheck` and `make nwellcheck` on those runs |
 | `make test` | builds the tables and sizes (both reused when up to date), runs the pytest suite, `make mutants` and the layout check, and prints signoff/pending |
 | `make mutants` | applies each planted bug of tests/mutants to a copy of the project and runs the tests its patch names, which must fail there; fails when one passes, when a patch does not apply, or when those tests fail on the product itself; about 25 cpu-seconds |
 | `domgm spec specs/halow_zif4.yaml` | checks a receiver spec, prints its baseband numbers and the derived op-amp specification, and writes build/spec/halow_zif4.json; the binding rows come from signoff/miller_ota.limits.toml of the work tree, or from the file given with `--limits` |

@@ -146,10 +146,10 @@ include $(wildcard mk/*.mk)
 
 # ---- sign-off --------------------------------------------------------------
 # Both cells are signed off even when the first fails, so one run reports both.
-# The planted bug sin_not_squared of signoff/miller_ota.toml runs pytest, so
-# the sign-off installs the test packages first.
 # The results tables, datasheets and the behavioural model are then held to
 # the figures of these runs, each check running whatever the others gave.
+# The planted bug sin_not_squared of signoff/miller_ota.toml runs pytest, so
+# the test packages are installed first.
 signoff: install-test tables size netlist layout views gaincheck
 	@status=0; \
 	signoff run signoff/$(CELL).toml || status=1; \

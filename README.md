@@ -34,13 +34,12 @@ make        # main job on the default spec specs/halow_zif4.yaml
 make test   # the tests
 ```
 
-`make` installs the project and its Python packages, pytest included (one
-planted bug of the sign-off runs a test), through pip when one of them is
-missing, builds the gm/ID tables, sizes the three cells, draws the layout and
-signs the cells off. `make test` installs the same when missing and runs the
-tests. .ci/run checks the machine's tools and calls exactly these two
-commands. Only a run of `signoff` whose last line is SIGNOFF PASS is signed
-off.
+`make` installs the project, its Python packages and pytest (a planted bug of
+the sign-off runs a test) through pip when one of them is missing, builds the
+gm/ID tables, sizes the three cells, draws the layout and signs the cells off.
+`make test` installs the same when missing and runs the tests. .ci/run
+checks the machine's tools and calls exactly these two commands. Only a run
+of `signoff` whose last line is SIGNOFF PASS is signed off.
 
 ## 2 Commands
 
